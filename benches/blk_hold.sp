@@ -1,0 +1,52 @@
+* blk_hold: papcal_wellhold with papcal_bias: wake and PRESET, VLO with and without pump
+* current. Wells carry 0.3 pF more each (the preamp's n-wells and junctions).
+* PD_A falls at 100 ns with PRESET rising (IBIAS on); PRESET falls at 180 ns.
+* 300-400 ns: VLO idle. 400-600 ns: coarse discharge packets into VLO, 35 uA for 0.4 ns
+* every 2 ns (the pump's worst steady case).
+vdd vdd 0 {vdd}
+vss vssw 0 0
+vpd pd 0 pwl(0 {vdd} 100n {vdd} 100.03n 0)
+vpr pr 0 pwl(0 0 100n 0 100.03n {vdd} 180n {vdd} 180.03n 0)
+iib vdd ibias pwl(0 0 100n 0 100.03n 10u)
+xb vdd 0 ibias pd vbn vrest vlor papcal_bias
+xh vdd vssw w1 w2 vlo vrest vlor pr pd papcal_wellhold
+cw1 w1 vdd 0.3p
+cw2 w2 vdd 0.3p
+* VBN load of the other blocks (as in blk_bias)
+xlv 0 vbn 0 0 sg13_lv_nmos w=2u l=1u m=32
+ipk vdd vlo pulse(0 35u 400.5n 20p 20p 0.4n 2n 100)
+.tran 20p 600n
+.save v(vdd) v(w1) v(w2) v(vrest) v(vlo) i(vss) v(vlor)
+.control
+run
+meas tran vdd_v avg v(vdd) from=300n to=400n
+meas tran w1_end find v(w1) at=179.9n
+meas tran w2_end find v(w2) at=179.9n
+meas tran vrest_end find v(vrest) at=179.9n
+meas tran vrest_fin avg v(vrest) from=300n to=400n
+meas tran w1_late avg v(w1) from=300n to=400n
+meas tran w2_late avg v(w2) from=300n to=400n
+meas tran isink_pk max i(vss) from=100n to=180n
+meas tran vlo_idle avg v(vlo) from=300n to=400n
+meas tran vlo_pump avg v(vlo) from=500n to=600n
+meas tran vlo_pk max v(vlo) from=500n to=600n
+let preset_err_w1_mv = (w1_end - vrest_end)*1000
+let preset_err_w2_mv = (w2_end - vrest_end)*1000
+let preset_err_w1_final_mv = (w1_end - vrest_fin)*1000
+let preset_err_w2_final_mv = (w2_end - vrest_fin)*1000
+let hold_w1_vs_vrest_mv = (w1_late - vrest_fin)*1000
+let preset_sink_peak_ma = isink_pk*1000
+let vlo_below_vdd_idle_v = vdd_v - vlo_idle
+let vlo_below_vdd_pump_v = vdd_v - vlo_pump
+let vlo_below_vdd_pkmin_v = vdd_v - vlo_pk
+echo "preset_err_w1_mv = $&preset_err_w1_mv"
+echo "preset_err_w2_mv = $&preset_err_w2_mv"
+echo "preset_err_w1_final_mv = $&preset_err_w1_final_mv"
+echo "preset_err_w2_final_mv = $&preset_err_w2_final_mv"
+echo "preset_sink_peak_ma = $&preset_sink_peak_ma"
+echo "vlo_below_vdd_idle_v = $&vlo_below_vdd_idle_v"
+echo "vlo_below_vdd_pump_v = $&vlo_below_vdd_pump_v"
+echo "vlo_below_vdd_pkmin_v = $&vlo_below_vdd_pkmin_v"
+wrdata wave.txt v(w1) v(w2) v(vrest) v(vlo) v(vlor) i(vss)
+.endc
+.end

@@ -1,0 +1,39 @@
+* offset_raw: uncalibrated input offset of the slicer (core + SR latch), wells at VREST.
+* Clock 500 MHz on CLKL, 200 ohm sources at vcm, 10 fF on DOUT/DOUTB. The servo (benches/servo.inc)
+* finds the offset: 24 coarse cycles of 1 mV, then 0.1 mV; scripts/servo.tcl averages its last 64.
+.include benches/servo.inc
+.param tclk=2n ncoarse=24 nfine=136
+.param tend={(ncoarse+nfine+2)*tclk}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+* bias: the bench feeds VBN as papcal_bias would (10 uA into a w=2u l=1u diode)
+IB VDD VBN 10u
+XMB VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u
+* wells at rest, VDD - 0.2 V
+VW1 W1 0 {vdd-0.2}
+VW2 W2 0 {vdd-0.2}
+VCAL CAL 0 0
+VCLK CLKL 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
+* servo and the lane's 200 ohm sources
+VSTEP STEP 0 pwl(0 1m {ncoarse*tclk+0.2n} 1m {ncoarse*tclk+0.3n} 0.1m)
+Xservo DOUT STEP VOS servo
+EP INPS 0 vol = 'vcm + v(VOS)/2'
+EN INNS 0 vol = 'vcm - v(VOS)/2'
+RSP INPS INP 200
+RSN INNS INN 200
+Xcore VDD VSS INP INN CAL CLKL VBN W1 W2 SP SN papcal_core
+Xsr VDD VSS SP SN DOUT DOUTB papcal_srlatch
+CLP DOUT 0 10f
+CLN DOUTB 0 10f
+.save v(VOS) v(DOUT)
+.control
+tran 2n 324n 0 10p
+linearize V(VOS)
+let vos = v(vos)
+let rail = 0*vos + 48m
+let win = (time gt 0.1n) and (time lt 324n)
+set wr_singlescale
+set wr_vecnames
+wrdata servo_offset_mv.dat vos rail win
+.endc
+.end

@@ -1,0 +1,242 @@
+# servo.tcl: the offset of a bench's servo record (architecture, "How offsets are measured").
+#
+# A bench finds an offset with an ideal integrator driven by DOUT that feeds the differential
+# input: 1 mV a cycle in the coarse phase (24 cycles, longer in the range bench), then 0.1 mV a
+# cycle. The offset is the average of the window's last 64 cycles. A record whose servo touches
+# its rail in those cycles, or is still slewing there, gives no figure (design review R9: a
+# clipped servo biases the sample sigma low and lets the range goal pass falsely).
+#
+# The deck writes each window with `linearize` (one row a clock cycle) and `wrdata` under
+# wr_singlescale and wr_vecnames, as servo_<figure>.dat in its run folder:
+#     time  vos  rail  win        (seconds, volts, volts, 0 or 1)
+#
+# Library: source this file and call ::servo::measure FILE (offset in V), or ::servo::read,
+# ::servo::check and ::servo::offset on their own. Every check raises a Tcl error whose
+# -errorcode is {SERVO <what>} and whose message names the file and the reason.
+#
+# Command line:
+#     tclsh scripts/servo.tcl DIR        every DIR/servo_*.dat, printed as "<figure> = <mV>"
+#     tclsh scripts/servo.tcl FILE ...   the named records
+# With no argument it reads $SIGNOFF_DIR (a post script of a signoff bench). A record that fails
+# prints its reason on stderr and no figure; the exit status is then 1 (2 for a usage error).
+
+namespace eval ::servo {
+    variable header {time vos rail win}
+    variable coarse 24          ;# least coarse cycles a window holds
+    variable navg 64            ;# cycles averaged at the end of the window
+    variable railmargin 1e-6    ;# V: |vos| >= rail - railmargin counts as at the rail
+    variable minrev 8           ;# least reversals of direction in the averaged cycles
+    variable flat 1e-9          ;# V: a step smaller than this is no step (a clamped servo)
+    # A plain decimal number as wrdata writes it; Tcl's own test would take 0x1f, nan and inf.
+    variable numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc ::servo::Fail {what path msg} {
+    return -code error -level 2 -errorcode [list SERVO $what] "$path: $msg"
+}
+
+# Read a record: a dict of the four columns as lists (time, vos, rail, win), and path.
+proc ::servo::read {path} {
+    variable header
+    variable numre
+    if {![file isfile $path]} {
+        Fail missing $path "no such record"
+    }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    set lines [split $text \n]
+    # Blank lines (the file's final newline among them) carry nothing.
+    set body {}
+    set lineno 0
+    foreach line $lines {
+        incr lineno
+        if {[string trim $line] ne ""} {
+            lappend body [list $lineno $line]
+        }
+    }
+    if {[llength $body] == 0} {
+        Fail empty $path "empty record"
+    }
+    lassign [lindex $body 0] lineno line
+    set names [regexp -all -inline {\S+} $line]
+    if {$names ne $header} {
+        Fail header $path "line $lineno: header is \"[join $names]\", not \"[join $header]\""
+    }
+    if {[llength $body] == 1} {
+        Fail empty $path "a header and no rows"
+    }
+    set cols {time {} vos {} rail {} win {}}
+    foreach item [lrange $body 1 end] {
+        lassign $item lineno line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            Fail parse $path "line $lineno: [llength $fields] fields, not 4"
+        }
+        foreach name $header x $fields {
+            if {![regexp $numre $x]} {
+                Fail parse $path "line $lineno: $name \"$x\" is not a number"
+            }
+            dict lappend cols $name [expr {double($x)}]
+        }
+    }
+    dict set cols path $path
+    return $cols
+}
+
+# The window's rows as {first last} (indices into the columns); raises an error unless the win
+# column holds 0 and 1 only and its 1s are one contiguous block.
+proc ::servo::window {rec} {
+    set path [dict get $rec path]
+    set first -1
+    set last -1
+    set i 0
+    foreach w [dict get $rec win] {
+        if {abs($w - 1.0) <= 1e-6} {
+            if {$first < 0} {
+                set first $i
+            } elseif {$last != $i - 1} {
+                Fail window $path "win has a second block of 1s at data row [expr {$i + 1}]"
+            }
+            set last $i
+        } elseif {abs($w) > 1e-6} {
+            Fail window $path "win is $w at data row [expr {$i + 1}], not 0 or 1"
+        }
+        incr i
+    }
+    if {$first < 0} {
+        Fail window $path "win is never 1"
+    }
+    return [list $first $last]
+}
+
+# Reversals of direction in a list of values: sign changes between successive steps, steps
+# smaller than $flat not counted.
+proc ::servo::reversals {values} {
+    variable flat
+    set n 0
+    set dir 0
+    set prev [lindex $values 0]
+    foreach v [lrange $values 1 end] {
+        set d [expr {$v - $prev}]
+        set prev $v
+        if {abs($d) < $flat} continue
+        set s [expr {$d > 0 ? 1 : -1}]
+        if {$dir != 0 && $s != $dir} {
+            incr n
+        }
+        set dir $s
+    }
+    return $n
+}
+
+# The averaged cycles as a list of {vos rail} pairs, after every check on the record.
+proc ::servo::check {rec} {
+    variable coarse
+    variable navg
+    variable railmargin
+    variable minrev
+    set path [dict get $rec path]
+    set t [dict get $rec time]
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        if {[lindex $t $i] <= [lindex $t $i-1]} {
+            Fail time $path "time does not increase at data row [expr {$i + 1}]"
+        }
+    }
+    lassign [window $rec] first last
+    set rows [expr {$last - $first + 1}]
+    if {$rows < $coarse + $navg} {
+        Fail short $path "window has $rows rows, fewer than $coarse + $navg"
+    }
+    set from [expr {$last - $navg + 1}]
+    set vos [lrange [dict get $rec vos] $from $last]
+    set rail [lrange [dict get $rec rail] $from $last]
+    set k 0
+    foreach v $vos r $rail {
+        if {$r <= 0} {
+            Fail rail $path "rail is $r V at window row [expr {$from - $first + $k + 1}], not positive"
+        }
+        if {abs($v) >= $r - $railmargin} {
+            Fail rail $path [format "servo at its rail (%.4f mV of %.4f mV) at window row %d\
+                    of %d: a clipped servo gives no offset (R9)" \
+                    [expr {$v * 1e3}] [expr {$r * 1e3}] [expr {$from - $first + $k + 1}] $rows]
+        }
+        incr k
+    }
+    set n [reversals $vos]
+    if {$n < $minrev} {
+        Fail slewing $path "$n reversals of direction in the last $navg cycles, fewer than\
+                $minrev: the servo is still slewing"
+    }
+    return $vos
+}
+
+# The offset in V: the average of the window's last 64 cycles, after the checks.
+proc ::servo::offset {rec} {
+    set vos [check $rec]
+    return [expr {[::tcl::mathop::+ {*}$vos] / [llength $vos]}]
+}
+
+proc ::servo::measure {path} {
+    return [offset [read $path]]
+}
+
+# The figure's name: the file name between servo_ and .dat.
+proc ::servo::figure {path} {
+    if {![regexp {^servo_(\w+)\.dat$} [file tail $path] -> name]} {
+        Fail name $path "not named servo_<figure>.dat"
+    }
+    return $name
+}
+
+# The records named by the arguments: each directory gives its servo_*.dat (at least one).
+proc ::servo::records {args} {
+    set files {}
+    foreach arg $args {
+        if {[file isdirectory $arg]} {
+            set found [lsort [glob -nocomplain -types f -directory $arg servo_*.dat]]
+            if {[llength $found] == 0} {
+                Fail none $arg "no servo_*.dat records in this folder"
+            }
+            lappend files {*}$found
+        } else {
+            lappend files $arg
+        }
+    }
+    return $files
+}
+
+# Print "<figure> = <mV>" for every good record; 0 when all are good, else 1.
+proc ::servo::main {argv} {
+    if {[llength $argv] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+        set argv [list $::env(SIGNOFF_DIR)]
+    }
+    if {[llength $argv] == 0 || [string match -* [lindex $argv 0]]} {
+        puts stderr "usage: tclsh servo.tcl DIR | FILE ..."
+        return 2
+    }
+    set status 0
+    foreach arg $argv {
+        if {[catch {records $arg} files]} {
+            puts stderr "servo: $files"
+            set status 1
+            continue
+        }
+        foreach path $files {
+            if {[catch {
+                set mv [expr {[measure $path] * 1e3}]
+                set name [figure $path]
+            } msg]} {
+                puts stderr "servo: $msg"
+                set status 1
+                continue
+            }
+            puts [format "%s = %.4f" $name $mv]
+        }
+    }
+    return $status
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [::servo::main $::argv]
+}

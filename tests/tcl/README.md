@@ -1,0 +1,49 @@
+# Tcl measurement scripts: tests
+
+`tclsh tests/all.tcl` runs every `tests/tcl/*.test` (tcltest, each file in its own tclsh) and
+ends with `N passed, N failed`; it exits 0 only when every test passed. A missing test file, a
+Tcl error or a skipped test counts as failed.
+
+- `servo.test`: scripts/servo.tcl, the offset of a bench's servo record (design review R9).
+- `wake.test`: scripts/wake.tcl, the wake figure from a run folder of the wake bench.
+
+## Cases (tests/cases/)
+
+`tests/cases/gen_cases.tcl` writes them all; rerun it after changing it (the output is the same
+on every run). Each record is a simulated bang-bang servo in wrdata's layout: 4 idle rows, a
+window of 24 coarse cycles (1 mV) and 96 fine cycles (0.1 mV), 4 rows after, one row a 2 ns
+cycle; the decision sees 0.02 mV rms of fixed-seed Gaussian noise. True offsets sit halfway
+between two fine steps, so the average of the last 64 cycles is the true offset within 0.01 mV.
+
+| case | what it is | expected |
+|---|---|---|
+| run_ok/servo_pos.dat | converges to +7.35 mV | 7.35 mV ± 0.01 |
+| run_ok/servo_neg.dat | converges to -12.65 mV | -12.65 mV ± 0.01 |
+| run_ok/servo_long.dat | range-bench servo: 60 coarse cycles, +41.35 mV | 41.35 mV ± 0.01 |
+| run_mixed/ | one good record (+3.45 mV) and one clipped at +24 mV | good one printed, exit 1 |
+| run_none/ | a run folder with a run.log and no servo record | exit 1 |
+| bad/servo_clip_pos.dat | R9: offset +30 mV beyond a 24 mV rail; the servo sits at +rail | fails: at the rail |
+| bad/servo_clip_neg.dat | R9: offset -55 mV, 60 coarse cycles, rail 48 mV; sits at -rail | fails: at the rail |
+| bad/servo_rail_touch.dat | converges to 7.35 mV, but its dither touches a 7.4 mV rail | fails: at the rail |
+| bad/servo_slewing.dat | offset 35 mV, inside the rail but beyond 24 + 9.6 mV of reach | fails: 0 reversals |
+| bad/servo_truncated.dat | the file stops in the middle of a row | fails: 2 fields |
+| bad/servo_short.dat | the file stops at a row's end 80 rows into the window | fails: fewer than 88 rows |
+| bad/servo_header.dat | header `time v(vos) rail win` | fails: header |
+| bad/servo_garbage.dat | an ngspice warning line among the rows | fails: fields |
+| bad/servo_nan.dat | one vos is `nan` | fails: not a number |
+| bad/servo_two_windows.dat | win drops to 0 for 3 cycles inside the window | fails: second block |
+| bad/servo_win_half.dat | win is 0.5 in one row | fails: not 0 or 1 |
+| bad/servo_no_window.dat | win never 1 | fails |
+| bad/servo_empty.dat, servo_header_only.dat | no bytes; a header and no rows | fail |
+| wake_o1/ | o1, o2, o3 = 0.35, 0.15, 0.05 mV | wake_ns = 412.5 - 10 = 402.5 |
+| wake_o2/ | 1.85, 0.45, 0.25 mV; log lines padded, text after numbers | wake_ns = 836.4 - 10 = 826.4 |
+| wake_none/ | 3.15, 1.95, 0.35 mV | wake_ns = 1e6 |
+| wake_edge/ | 1.35, 0.55, 0.35 mV, no noise: exactly 1 mV | within: wake_ns = 402.5 |
+| wake_no_ready2/ | run.log without t_ready2_ns | fails |
+| wake_failed_meas/ | ngspice's failed-measure lines for t_ready2, an old value still printed | fails |
+| wake_bad_o3/ | servo_o3.dat clipped at +24 mV | fails (R9) |
+| wake_no_o2/ | servo_o2.dat missing | fails |
+
+The tests also check servo.tcl's rules on records built in memory (exactly 88 rows pass, 87
+fail; exactly 8 reversals pass, 7 fail; 2 uV inside the rail passes, 0.5 uV fails) and
+wake.tcl's reading of run logs (duplicates, order, failed measures).
