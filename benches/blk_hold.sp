@@ -24,8 +24,8 @@ meas tran w1_end find v(w1) at=179.9n
 meas tran w2_end find v(w2) at=179.9n
 meas tran vrest_end find v(vrest) at=179.9n
 meas tran vrest_fin avg v(vrest) from=300n to=400n
-meas tran w1_late avg v(w1) from=300n to=400n
-meas tran w2_late avg v(w2) from=300n to=400n
+meas tran w1_late avg v(w1) from=182n to=190n
+meas tran w2_late avg v(w2) from=182n to=190n
 meas tran isink_pk max i(vss) from=100n to=180n
 meas tran vlo_idle avg v(vlo) from=300n to=400n
 meas tran vlo_pump avg v(vlo) from=500n to=600n
@@ -43,6 +43,10 @@ echo "preset_err_w1_mv = $&preset_err_w1_mv"
 echo "preset_err_w2_mv = $&preset_err_w2_mv"
 echo "preset_err_w1_final_mv = $&preset_err_w1_final_mv"
 echo "preset_err_w2_final_mv = $&preset_err_w2_final_mv"
+let after_w1_mv = (w1_late - vrest_fin)*1000
+let after_w2_mv = (w2_late - vrest_fin)*1000
+echo "after_preset_w1_mv = $&after_w1_mv"
+echo "after_preset_w2_mv = $&after_w2_mv"
 echo "preset_sink_peak_ma = $&preset_sink_peak_ma"
 echo "vlo_below_vdd_idle_v = $&vlo_below_vdd_idle_v"
 echo "vlo_below_vdd_pump_v = $&vlo_below_vdd_pump_v"

@@ -1,4 +1,192 @@
-* placeholder papcal_pump
-.subckt papcal_pump VDD VSS
-R1 VDD VSS 1meg
-.ends
+* papcal_pump: the two wells' charge pumps (IHP SG13G2, sg13_lv MOS)
+*
+* One charge packet a CLKL rising edge while CAL is high, in the latch's evaluation
+* phase; no edge, no charge (R6):
+*   d1 = CLKL through an inverter chain (after DOUT is valid: 0.3 ns ff .. 0.6 ns ss).
+*   X  = a node precharged to VDD while d1 is low and discharged from the rise of d1 by
+*        ITM (VBN units) into CT (cap_cmim) + wiring; the packet ends when X crosses the
+*        detector's threshold. Width = C x V / I, as the well's charge, so a step in mV
+*        tracks the MIM cap ratio and VDD, not the gates' speed.
+*   P  = en & d1 & xb (en = CAL & !PD_A): CLKL stopped high keeps X low, stopped low
+*        keeps d1 low, CAL low keeps en low: no packet in any of these.
+* Polarity: DOUT = 1 -> W1 down, W2 up; DOUT = 0 -> W1 up, W2 down.
+* Four pump paths, one source each, the up side a mirror of the down side:
+*   U1 (MU1 from VDD) -> W1 up,  Z1 (tail TD1) <- W1 down,
+*   U2 (MU2 from VDD) -> W2 up,  Z2 (tail TD2) <- W2 down.
+*   Every source runs all through CAL; between packets each path's node dumps into its
+*   well's guard node Gi, a unity-gain copy of Wi (5T OTA, gate input on Wi: no DC load
+*   on the well). So U and Z rest at their well's own voltage: a packet moves no charge
+*   between the well and the nodes' capacitance (which made up packets 60-90 % weaker
+*   than down and fine steps depend on the well's distance from VREST), and with the pump
+*   off the well switches see Vds = the guard's offset only (off-leakage, R7).
+*   Break before make at both edges, same for up and down: the fired path's dump switch
+*   opens on eA/eB = NAND(P, DOUT/DOUTB), its well switch closes on nA/nB = NAND(P2,
+*   DOUT/DOUTB), P2 = P two inverters later; the dump switch closes again on
+*   dA/dB = NAND(eA, nA) only after the well switch has opened. Paths not fired keep
+*   dumping (no node jumps).
+* Down tails TDi: 1 sub-unit (en) + 7 (enc), sub-unit sg13_lv_nmos w=1u l=1u on VBN
+*   (~5 uA); cascode MCi with gate GLO = VLO - Vsg (replica MRL at VLO, same density):
+*   MCi starves as a well reaches VLO, so no well is pumped below VLO.
+* Up sources MUi = 2 x the mirror diode MPD, which carries side B of the common-mode pair.
+* Common-mode loop (R4): NMOS pair, side A gates W1 and W2 (gates only), side B two gates
+*   on VREST; tail TC = a copy of TDi (8 or 1 sub-units). I_up = 2 I_B = I_down when
+*   (W1+W2)/2 = VREST; a common mode above VREST takes current from side B and weakens
+*   both up sources.
+* Coarse packet: 40 uA for about 0.32 ns, 13 fC, 2.7 mV on 4.8 pF; fine: 1/8 of it.
+* PD_A high or CAL low: every pump source off (gates of MU to VDD, tails' switches open),
+*   X held at VDD, all well switches open, U and Z on Gi. The guards run while PD_A is
+*   low (1 sub-unit each, 4 during CAL); with PD_A high they are off and the wells are
+*   tied to VDD in papcal_wellhold.
+
+.subckt papcal_pump VDD VSS DOUT DOUTB CLKL CAL GEAR PD_A VBN VREST W1 W2 VLO
+* ---- enables: en = CAL & !PD_A, enc = en & GEAR
+XI0P pdb PD_A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI0N pdb PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XE1P nen CAL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XE2P nen pdb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XE1N nen CAL ne1 VSS sg13_lv_nmos w=1u l=0.13u
+XE2N ne1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XE3P en nen VDD VDD sg13_lv_pmos w=1u l=0.13u
+XE3N en nen VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XG1P nenc en VDD VDD sg13_lv_pmos w=1u l=0.13u
+XG2P nenc GEAR VDD VDD sg13_lv_pmos w=1u l=0.13u
+XG1N nenc en ng1 VSS sg13_lv_nmos w=1u l=0.13u
+XG2N ng1 GEAR VSS VSS sg13_lv_nmos w=1u l=0.13u
+XG3P enc nenc VDD VDD sg13_lv_pmos w=1u l=0.13u
+XG3N enc nenc VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* ---- start delay: CLKL -> d1, 4 slow inverters (l=0.3u) and two fast
+XD1P c1 CLKL VDD VDD sg13_lv_pmos w=0.5u l=0.3u
+XD1N c1 CLKL VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XD2P c2 c1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
+XD2N c2 c1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XD3P c3 c2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
+XD3N c3 c2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XD4P c4 c3 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
+XD4N c4 c3 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XD7P d1n c4 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XD7N d1n c4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XD8P d1 d1n VDD VDD sg13_lv_pmos w=1u l=0.13u
+XD8N d1 d1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* ---- width timer: X precharged while d1 low, discharged by ITM (4 units) from d1 rise
+XXP X d1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XXN X d1 xs VSS sg13_lv_nmos w=1u l=0.13u
+XITM xs VBN xe VSS sg13_lv_nmos w=2u l=1u m=4
+XITE xe en VSS VSS sg13_lv_nmos w=2u l=0.13u
+XCT X VSS cap_cmim w=2.3u l=2.3u
+* detector: trip near VDD/2
+XT1P xn X VDD VDD sg13_lv_pmos w=1u l=0.13u
+XT1N xn X VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XT2P xb xn VDD VDD sg13_lv_pmos w=1u l=0.13u
+XT2N xb xn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* ---- P = en & d1 & xb ; nA = !(P & DOUT) ; nB = !(P & DOUTB)
+XP1P np en VDD VDD sg13_lv_pmos w=1u l=0.13u
+XP2P np d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XP3P np xb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XP1N np en np1 VSS sg13_lv_nmos w=1.5u l=0.13u
+XP2N np1 d1 np2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XP3N np2 xb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XP4P P np VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP4N P np VSS VSS sg13_lv_nmos w=1u l=0.13u
+* ---- break before make at both edges
+XQ1P Pb P VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQ1N Pb P VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQ2P P2 Pb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XQ2N P2 Pb VSS VSS sg13_lv_nmos w=1u l=0.13u
+* early (dump-opening) signals eA = !(P & DOUT), eB = !(P & DOUTB)
+XEA1P eA P VDD VDD sg13_lv_pmos w=1u l=0.13u
+XEA2P eA DOUT VDD VDD sg13_lv_pmos w=1u l=0.13u
+XEA1N eA P ea1 VSS sg13_lv_nmos w=1u l=0.13u
+XEA2N ea1 DOUT VSS VSS sg13_lv_nmos w=1u l=0.13u
+XEB1P eB P VDD VDD sg13_lv_pmos w=1u l=0.13u
+XEB2P eB DOUTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XEB1N eB P eb1 VSS sg13_lv_nmos w=1u l=0.13u
+XEB2N eb1 DOUTB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* well-switch gates nA = !(P2 & DOUT), nB = !(P2 & DOUTB) (low = closed)
+XA1P nA P2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XA2P nA DOUT VDD VDD sg13_lv_pmos w=1u l=0.13u
+XA1N nA P2 na1 VSS sg13_lv_nmos w=1u l=0.13u
+XA2N na1 DOUT VSS VSS sg13_lv_nmos w=1u l=0.13u
+XB1P nB P2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XB2P nB DOUTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XB1N nB P2 nb1 VSS sg13_lv_nmos w=1u l=0.13u
+XB2N nb1 DOUTB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* dump-switch gates dA = !(eA & nA), dB = !(eB & nB) (high = open)
+XDA1P dA eA VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDA2P dA nA VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDA1N dA eA da1 VSS sg13_lv_nmos w=1u l=0.13u
+XDA2N da1 nA VSS VSS sg13_lv_nmos w=1u l=0.13u
+XDB1P dB eB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDB2P dB nB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XDB1N dB eB db1 VSS sg13_lv_nmos w=1u l=0.13u
+XDB2N db1 nB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* ---- guards G1, G2: 5T OTA followers of W1, W2 (gate input on the well)
+* pair w=32u l=1u (weak inversion, sigma ~1 mV); tail 4 sub-units (20 uA) while PD_A is
+* low. RGi (rppd, ~23 kohm) between the mirror diode's drain gri and its gate: 10 uA x
+* 23 kohm puts gri ~0.23 V above the gate, at the output's level, so both input devices
+* and both mirror devices work at the same Vds (a plain diode left Gi 15-20 mV low)
+XGA1 gm1 W1 gt1 VSS sg13_lv_nmos w=32u l=1u ng=4
+XGB1 G1 G1 gt1 VSS sg13_lv_nmos w=32u l=1u ng=4
+XGM1 gr1 gm1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XRG1 gr1 gm1 VSS rppd w=0.5u l=44u
+XGD1 G1 gm1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XGT1 gt1 VBN gs1 VSS sg13_lv_nmos w=1u l=1u m=4
+XGS1 gs1 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+XGA2 gm2 W2 gt2 VSS sg13_lv_nmos w=32u l=1u ng=4
+XGB2 G2 G2 gt2 VSS sg13_lv_nmos w=32u l=1u ng=4
+XGM2 gr2 gm2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XRG2 gr2 gm2 VSS rppd w=0.5u l=44u
+XGD2 G2 gm2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XGT2 gt2 VBN gs2 VSS sg13_lv_nmos w=1u l=1u m=4
+XGS2 gs2 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+* guard decoupling, 1 pF each to VDD (as the wells): a coarse packet's unbalance
+* (40 uA x 0.32 ns) moves Gi by ~13 mV, which the OTA takes back before the next cycle
+XCG1 G1 VDD cap_cmim w=26u l=26u
+XCG2 G2 VDD cap_cmim w=26u l=26u
+* ---- down tails TD1, TD2: 1 sub-unit (en) + 7 (enc), separate instances a well
+XTDA1 td1 VBN tda1 VSS sg13_lv_nmos w=1u l=1u
+XTDB1 td1 VBN tdb1 VSS sg13_lv_nmos w=1u l=1u m=7
+XTSA1 tda1 en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XTSB1 tdb1 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
+XTDA2 td2 VBN tda2 VSS sg13_lv_nmos w=1u l=1u
+XTDB2 td2 VBN tdb2 VSS sg13_lv_nmos w=1u l=1u m=7
+XTSA2 tda2 en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XTSB2 tdb2 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
+* cascodes: w=4u (10 uA/um at 40 uA), well on the source Zi
+XMC1 td1 GLO Z1 Z1 sg13_lv_pmos w=4u l=0.13u
+XMC2 td2 GLO Z2 Z2 sg13_lv_pmos w=4u l=0.13u
+* replica MRL on VLO at the same density: 5 uA (one sub-unit) in w=0.5u
+XMRL GLO GLO VLO VLO sg13_lv_pmos w=0.5u l=0.13u
+XMRS GLO VBN mrs VSS sg13_lv_nmos w=1u l=1u
+XMRE mrs en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRP GLO en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* down steering: W1 -> Z1 on DOUT (nA), G1 -> Z1 otherwise (dA); W2 -> Z2 on DOUTB
+XZW1 Z1 nA W1 VDD sg13_lv_pmos w=4u l=0.13u
+XZG1 Z1 dA G1 VDD sg13_lv_pmos w=4u l=0.13u
+XZW2 Z2 nB W2 VDD sg13_lv_pmos w=4u l=0.13u
+XZG2 Z2 dB G2 VDD sg13_lv_pmos w=4u l=0.13u
+* ---- common-mode loop: NMOS pair, tail TC = copy of TDi
+* pair devices w=2u l=1u; side A drains into a dummy diode MPA (same Vds both sides)
+XCA1 vpa W1 tc VSS sg13_lv_nmos w=2u l=1u
+XCA2 vpa W2 tc VSS sg13_lv_nmos w=2u l=1u
+XCB1 vpu VREST tc VSS sg13_lv_nmos w=2u l=1u
+XCB2 vpu VREST tc VSS sg13_lv_nmos w=2u l=1u
+XMPA vpa vpa VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
+XTC1 tc VBN tcs1 VSS sg13_lv_nmos w=1u l=1u
+XTC7 tc VBN tcs7 VSS sg13_lv_nmos w=1u l=1u m=7
+XCS1 tcs1 en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XCS7 tcs7 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
+* ---- up sources: MPD (diode) : MU1 : MU2 = 1 : 2 : 2 (separate instances)
+XMPD rpd vpu VDD VDD sg13_lv_pmos w=29u l=0.5u ng=8
+* RPD (rppd, ~10 kohm) from the diode's drain to its gate: at the coarse 20 uA the
+* diode's drain sits ~0.2 V above its gate, so MPD works at Vsd ~0.2 V like MU1/MU2
+* (drain on a well at VDD - 0.2 V): a plain diode at Vsd = Vsg gave 13 % more than MU
+XRPD rpd vpu VSS rppd w=0.5u l=19.2u
+XMU1 U1 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
+XMU2 U2 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
+XMUP vpu en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* up steering: U1 -> W1 on DOUTB (nB), U1 -> G1 otherwise (dB); U2 -> W2 on DOUT
+XUW1 W1 nB U1 VDD sg13_lv_pmos w=4u l=0.13u
+XUG1 G1 dB U1 VDD sg13_lv_pmos w=4u l=0.13u
+XUW2 W2 nA U2 VDD sg13_lv_pmos w=4u l=0.13u
+XUG2 G2 dA U2 VDD sg13_lv_pmos w=4u l=0.13u
+.ends papcal_pump

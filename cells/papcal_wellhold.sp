@@ -25,32 +25,40 @@
 * local complements
 XIP1 pdb PD_A VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIN1 pdb PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XIP2 prb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
-XIN2 prb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP2 prb PRESET VDD VDD sg13_lv_pmos w=4u l=0.13u
+XIN2 prb PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u
 * hold capacitors, 4.5 pF a well
 XC1 W1 VDD cap_cmim w=54.8u l=54.8u
 XC2 W2 VDD cap_cmim w=54.8u l=54.8u
 * PD ties of the wells
-XPT1 W1 pdb VDD VDD sg13_lv_pmos w=0.5u l=1u
-XPT2 W2 pdb VDD VDD sg13_lv_pmos w=0.5u l=1u
+* (two in series, w=0.3u l=1u: the stack leaks far less than one device at Vsg = 0)
+XPT1 W1 pdb pt1 VDD sg13_lv_pmos w=0.3u l=1u
+XPT1B pt1 pdb VDD VDD sg13_lv_pmos w=0.3u l=1u
+XPT2 W2 pdb pt2 VDD sg13_lv_pmos w=0.3u l=1u
+XPT2B pt2 pdb VDD VDD sg13_lv_pmos w=0.3u l=1u
 * VLO clamp: follower (4 units), feed 20 uA, decoupling
 XMF VLO VLOR dvl VLO sg13_lv_pmos w=5u l=0.2u m=4
-XSWF dvl pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+* NMOS diode under the follower: brings its Vds near the replica MR's (a diode),
+* so the short-channel DIBL of both units matches
+XDF dvl dvl dvs VSS sg13_lv_nmos w=4u l=0.13u
+XSWF dvs pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
 XSWV fvl PD_A VDD VDD sg13_lv_pmos w=2u l=0.13u
 XRVL fvl VLO VSS rppd w=0.5u l=39.2u
 XCVL VLO VDD cap_cmim w=25.8u l=25.8u
 XPTV VLO pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * PRESET driver: feed RW (2 RU) from VDD, degeneration RDEG (2 RU), follower (40 units)
-XSWW nw prb VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4
+* feed switch: 8 x the ladder top switch (w=10u) at 8 x its current, same drop (~1 mV)
+XSWW nw prb VDD VDD sg13_lv_pmos w=80u l=0.13u ng=8
 XRW1 nw nw1 VSS rppd w=2u l=3.6u
 XRW2 nw1 WP VSS rppd w=2u l=3.6u
 XRD1 WP s1 VSS rppd w=2u l=3.6u
 XRD2 s1 S VSS rppd w=2u l=3.6u
 XMFP S VLOR dp S sg13_lv_pmos w=5u l=0.2u m=40
-XSWP dp PRESET VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XDP dp dp dps VSS sg13_lv_nmos w=40u l=0.13u ng=4
+XSWP dps PRESET VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2
 * join switches WP -> W1, W2 (carry the preset current, none in equilibrium)
-XSJ1 W1 prb WP VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XSJ2 W2 prb WP VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XSJ1 W1 prb WP VDD sg13_lv_pmos w=4u l=0.13u
+XSJ2 W2 prb WP VDD sg13_lv_pmos w=4u l=0.13u
 * WP held at VLO while PRESET is low
 XSWH WP PRESET VLO VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends papcal_wellhold

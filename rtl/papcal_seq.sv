@@ -4,17 +4,19 @@
 //   PRESET 40 (bias settle 32 + preset 8) -> CAL coarse 112 (GEAR=1) -> CAL fine 48
 //   -> convergence check -> READY.  READY rises 202 cycles after PD falls.
 // Refresh (a synchronised rising edge of CAL_REQ while READY is high): CAL fine 64,
-//   no PRESET, the same check.
+//   no PRESET, the same check; READY falls on the third CLK edge after CAL_REQ rises.
 // Convergence check: at least TOGGLES_MIN changes of DEC between consecutive samples
-//   in the last 32 cycles of a fine phase.  If it fails, one extension of 64 fine cycles
-//   with the same check; READY rises in any case, and CAL_ERR is set if it failed again.
+//   in the last 32 cycles of a fine phase (the comparisons of the samples taken 33 to 1
+//   cycles before the deciding edge).  If it fails, one extension of 64 fine cycles with
+//   the same check; READY rises in any case, and CAL_ERR is set if it failed again.
 //
-// Clocks.  Only the two synchronisers (PD release, CAL_REQ) and the two clock gates see
-// the free-running CLK.  The counter and its state run on gclk, gated off while the
-// PD release has not reached the first synchroniser flop and while READY is high with
-// no change on the synchronised CAL_REQ.  CLKL, the slicer's latch clock, is CLK gated
-// by the synchronised release (glitch-free on release) and forced low at once by PD
-// or RST_N through the AND, so it is low even when CLK stops high.
+// Clocks.  Only the two synchronisers (PD release on the rising edge, CAL_REQ on the
+// falling edge) and the three clock gates (sg13g2_lgcp_1) see the free-running CLK.
+// The counter and its state run on gclk, the two decision flops on dclk: both gated off
+// until the PD release reaches the first synchroniser flop, and while READY is high with
+// no change on the synchronised CAL_REQ.  CLKL, the slicer's latch clock, is CLK gated by
+// the synchronised release (glitch-free on release) and forced low at once by PD or
+// RST_N through an AND, so it is low even when CLK stops high.
 //
 // Resets.  PD or RST_N clears PRESET, CAL, GEAR, READY and the synchronisers at once and
 // so raises PD_A.  CAL_ERR is cleared at once by RST_N only; after a PD it stays readable
