@@ -16,7 +16,8 @@ VCAL CAL 0 0
 VCLK CLKL 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
 * servo and the lane's 200 ohm sources
 VSTEP STEP 0 pwl(0 1m {ncoarse*tclk+0.2n} 1m {ncoarse*tclk+0.3n} 0.1m)
-Xservo DOUT STEP VOS servo
+Xstrobe G servo_strobe
+Xservo DOUT STEP G VOS servo
 EP INPS 0 vol = 'vcm + v(VOS)/2'
 EN INNS 0 vol = 'vcm - v(VOS)/2'
 RSP INPS INP 200

@@ -1,8 +1,9 @@
 * range: correction range of the wells, the smaller of the two directions.
 * Core + SR latch with the wells forced: at rest (both VDD - 0.2 V), then W1 = VDD and W2 = VDD - 0.4 V
 * (the loop's limits: VDD and the VLO clamp's nominal), then the reverse. The servo measures the
-* offset in each state (64 coarse cycles of 1 mV, as the shift reaches about 30 mV, then 100 of
-* 0.1 mV); range = min(|o_up - o_rest|, |o_rest - o_dn|), printed by scripts/range.tcl.
+* offset in each state (64 coarse cycles of 1 mV, then 100 of 0.1 mV; the third window starts from
+* the second's offset, -40 mV or so, so it has 100 coarse cycles); range = min(|o_up - o_rest|,
+* |o_rest - o_dn|), printed by scripts/range.tcl.
 .include benches/servo.inc
 .param tclk=2n nc=64 nf=100
 .param tw={(nc+nf)*tclk}
@@ -19,8 +20,9 @@ VCLK CLKL 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
 * the servo: coarse at the start of each window, fine after it
 VSTEP STEP 0 pwl(0 1m {nc*tclk} 1m {nc*tclk+0.1n} 0.1m
 + {tw} 0.1m {tw+0.1n} 1m {tw+nc*tclk} 1m {tw+nc*tclk+0.1n} 0.1m
-+ {2*tw} 0.1m {2*tw+0.1n} 1m {2*tw+nc*tclk} 1m {2*tw+nc*tclk+0.1n} 0.1m)
-Xservo DOUT STEP VOS servo rail=80m
++ {2*tw} 0.1m {2*tw+0.1n} 1m {2*tw+100*tclk} 1m {2*tw+100*tclk+0.1n} 0.1m)
+Xstrobe G servo_strobe
+Xservo DOUT STEP G VOS servo rail=80m
 EP INPS 0 vol = 'vcm + v(VOS)/2'
 EN INNS 0 vol = 'vcm - v(VOS)/2'
 RSP INPS INP 200
@@ -31,8 +33,8 @@ CLP DOUT 0 10f
 CLN DOUTB 0 10f
 .save v(VOS)
 .control
-* windows of 164 cycles: 0-328 ns, 328-656 ns, 656-984 ns
-tran 2n 984n 0 10p
+* windows of 164, 164 and 200 cycles: 0-328 ns, 328-656 ns, 656-1056 ns
+tran 2n 1056n 0 10p
 linearize v(VOS)
 let vos = v(vos)
 let rail = 0*vos + 80m
@@ -42,7 +44,7 @@ let win = (time gt 0.1n) and (time lt 327n)
 wrdata servo_o_rest.dat vos rail win
 let win = (time gt 339n) and (time lt 655n)
 wrdata servo_o_up.dat vos rail win
-let win = (time gt 667n) and (time lt 983n)
+let win = (time gt 667n) and (time lt 1055n)
 wrdata servo_o_dn.dat vos rail win
 .endc
 .end

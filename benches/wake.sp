@@ -25,7 +25,8 @@ IB VDD IBIAS 10u
 VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0
 + 959.9n 0 960n 1m 1007.9n 1m 1008n 0.1m 1215.9n 0.1m 1216n 0
 + 1489.9n 0 1490n 1m 1537.9n 1m 1538n 0.1m 1745.9n 0.1m 1746n 0)
-Xservo DOUT STEP VOS servo
+Xstrobe G servo_strobe
+Xservo DOUT STEP G VOS servo
 EP INPS 0 vol = 'vcm + v(VOS)/2'
 EN INNS 0 vol = 'vcm - v(VOS)/2'
 RSP INPS INP 200

@@ -119,25 +119,37 @@ XDB1P dB eB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDB2P dB nB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDB1N dB eB db1 VSS sg13_lv_nmos w=1u l=0.13u
 XDB2N db1 nB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* ---- guards G1, G2: 5T OTA followers of W1, W2 (gate input on the well)
-* pair w=32u l=1u (weak inversion, sigma ~1 mV); tail 4 sub-units (20 uA) while PD_A is
-* low. RGi (rppd, ~23 kohm) between the mirror diode's drain gri and its gate: 10 uA x
-* 23 kohm puts gri ~0.23 V above the gate, at the output's level, so both input devices
-* and both mirror devices work at the same Vds (a plain diode left Gi 15-20 mV low)
-XGA1 gm1 W1 gt1 VSS sg13_lv_nmos w=32u l=1u ng=4
-XGB1 G1 G1 gt1 VSS sg13_lv_nmos w=32u l=1u ng=4
-XGM1 gr1 gm1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XRG1 gr1 gm1 VSS rppd w=0.5u l=44u
-XGD1 G1 gm1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGT1 gt1 VBN gs1 VSS sg13_lv_nmos w=1u l=1u m=4
-XGS1 gs1 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
-XGA2 gm2 W2 gt2 VSS sg13_lv_nmos w=32u l=1u ng=4
-XGB2 G2 G2 gt2 VSS sg13_lv_nmos w=32u l=1u ng=4
-XGM2 gr2 gm2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XRG2 gr2 gm2 VSS rppd w=0.5u l=44u
-XGD2 G2 gm2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGT2 gt2 VBN gs2 VSS sg13_lv_nmos w=1u l=1u m=4
-XGS2 gs2 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+* ---- guards G1, G2: two-stage followers of W1, W2 (gate input on the well)
+* stage 1: 5T OTA, NMOS pair w=4u l=4u (sigma ~1.4 mV), PMOS mirror w=32u l=1u, tail half
+*   a sub-unit (~2.5 uA); the well drives the output-side gate (XGB), Gi the diode side.
+*   RGi (rppd, ~23 kohm) sits between the diode's drain and gate, so the diode works near
+*   the output device's Vsd.
+* stage 2: PMOS common source MOi (gate o_i) from VDD into Gi, sink 4 sub-units (20 uA)
+*   on VBN; Miller cap CCi 0.5 pF from Gi to o_i. A plain 5T follower (output = the pair's
+*   drain) had to unbalance its pair by the load current: 10-20 mV off its well.
+XGA1 gr1 G1 gt1 VSS sg13_lv_nmos w=3.7u l=4u
+XGB1 o1 W1 gt1 VSS sg13_lv_nmos w=4u l=4u
+XGM1 gr1 gr1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XGD1 o1 gr1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XGT1 gt1 VBN gs1 VSS sg13_lv_nmos w=0.5u l=1u
+XGS1 gs1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMO1 G1 o1 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
+XGK1 G1 VBN gk1 VSS sg13_lv_nmos w=1u l=1u m=4
+XGL1 gk1 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+XCC1 G1 o1 cap_cmim w=18.3u l=18.3u
+XGA2 gr2 G2 gt2 VSS sg13_lv_nmos w=3.7u l=4u
+XGB2 o2 W2 gt2 VSS sg13_lv_nmos w=4u l=4u
+XGM2 gr2 gr2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XGD2 o2 gr2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XGT2 gt2 VBN gs2 VSS sg13_lv_nmos w=0.5u l=1u
+XGS2 gs2 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMO2 G2 o2 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
+XGK2 G2 VBN gk2 VSS sg13_lv_nmos w=1u l=1u m=4
+XGL2 gk2 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
+XCC2 G2 o2 cap_cmim w=18.3u l=18.3u
+* MO off in PD (o_i to VDD)
+XGP1 o1 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XGP2 o2 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * guard decoupling, 1 pF each to VDD (as the wells): a coarse packet's unbalance
 * (40 uA x 0.32 ns) moves Gi by ~13 mV, which the OTA takes back before the next cycle
 XCG1 G1 VDD cap_cmim w=26u l=26u
@@ -145,11 +157,11 @@ XCG2 G2 VDD cap_cmim w=26u l=26u
 * ---- down tails TD1, TD2: 1 sub-unit (en) + 7 (enc), separate instances a well
 XTDA1 td1 VBN tda1 VSS sg13_lv_nmos w=1u l=1u
 XTDB1 td1 VBN tdb1 VSS sg13_lv_nmos w=1u l=1u m=7
-XTSA1 tda1 en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XTSA1 tda1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XTSB1 tdb1 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
 XTDA2 td2 VBN tda2 VSS sg13_lv_nmos w=1u l=1u
 XTDB2 td2 VBN tdb2 VSS sg13_lv_nmos w=1u l=1u m=7
-XTSA2 tda2 en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XTSA2 tda2 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XTSB2 tdb2 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
 * cascodes: w=4u (10 uA/um at 40 uA), well on the source Zi
 XMC1 td1 GLO Z1 Z1 sg13_lv_pmos w=4u l=0.13u
@@ -157,13 +169,16 @@ XMC2 td2 GLO Z2 Z2 sg13_lv_pmos w=4u l=0.13u
 * replica MRL on VLO at the same density: 5 uA (one sub-unit) in w=0.5u
 XMRL GLO GLO VLO VLO sg13_lv_pmos w=0.5u l=0.13u
 XMRS GLO VBN mrs VSS sg13_lv_nmos w=1u l=1u
-XMRE mrs en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMRP GLO en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* down steering: W1 -> Z1 on DOUT (nA), G1 -> Z1 otherwise (dA); W2 -> Z2 on DOUTB
+XMRE mrs pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMRP GLO pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* down steering: W1 -> Z1 on DOUT (nA), W2 -> Z2 on DOUTB (nB); between packets
+* Gi -> Zi through two series switches (dA, dB): Zi leaves its guard at every packet
 XZW1 Z1 nA W1 VDD sg13_lv_pmos w=4u l=0.13u
-XZG1 Z1 dA G1 VDD sg13_lv_pmos w=4u l=0.13u
+XZG1 Z1 dA zg1 VDD sg13_lv_pmos w=6u l=0.13u
+XZH1 zg1 dB G1 VDD sg13_lv_pmos w=6u l=0.13u
 XZW2 Z2 nB W2 VDD sg13_lv_pmos w=4u l=0.13u
-XZG2 Z2 dB G2 VDD sg13_lv_pmos w=4u l=0.13u
+XZG2 Z2 dA zg2 VDD sg13_lv_pmos w=6u l=0.13u
+XZH2 zg2 dB G2 VDD sg13_lv_pmos w=6u l=0.13u
 * ---- common-mode loop: NMOS pair, tail TC = copy of TDi
 * pair devices w=2u l=1u; side A drains into a dummy diode MPA (same Vds both sides)
 XCA1 vpa W1 tc VSS sg13_lv_nmos w=2u l=1u
@@ -173,7 +188,7 @@ XCB2 vpu VREST tc VSS sg13_lv_nmos w=2u l=1u
 XMPA vpa vpa VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
 XTC1 tc VBN tcs1 VSS sg13_lv_nmos w=1u l=1u
 XTC7 tc VBN tcs7 VSS sg13_lv_nmos w=1u l=1u m=7
-XCS1 tcs1 en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XCS1 tcs1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XCS7 tcs7 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
 * ---- up sources: MPD (diode) : MU1 : MU2 = 1 : 2 : 2 (separate instances)
 XMPD rpd vpu VDD VDD sg13_lv_pmos w=29u l=0.5u ng=8
@@ -183,10 +198,18 @@ XMPD rpd vpu VDD VDD sg13_lv_pmos w=29u l=0.5u ng=8
 XRPD rpd vpu VSS rppd w=0.5u l=19.2u
 XMU1 U1 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
 XMU2 U2 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
-XMUP vpu en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* up steering: U1 -> W1 on DOUTB (nB), U1 -> G1 otherwise (dB); U2 -> W2 on DOUT
+XMUP vpu pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* up steering: U1 -> W1 on DOUTB (nB), U2 -> W2 on DOUT (nA); between packets
+* Ui -> Gi through two series switches (dA, dB)
 XUW1 W1 nB U1 VDD sg13_lv_pmos w=4u l=0.13u
-XUG1 G1 dB U1 VDD sg13_lv_pmos w=4u l=0.13u
+XUG1 ug1 dA U1 VDD sg13_lv_pmos w=6u l=0.13u
+XUH1 G1 dB ug1 VDD sg13_lv_pmos w=6u l=0.13u
 XUW2 W2 nA U2 VDD sg13_lv_pmos w=4u l=0.13u
-XUG2 G2 dA U2 VDD sg13_lv_pmos w=4u l=0.13u
+XUG2 ug2 dA U2 VDD sg13_lv_pmos w=6u l=0.13u
+XUH2 G2 dB ug2 VDD sg13_lv_pmos w=6u l=0.13u
+* cross links: the two paths not fired feed each other during the packet (U1 -> Z2 on
+* DOUT, U2 -> Z1 on DOUTB), so no guard carries a packet's current (a guard that took
+* the idle source's 40 uA moved 20-60 mV off its well)
+XX1 Z2 nA U1 VDD sg13_lv_pmos w=4u l=0.13u
+XX2 Z1 nB U2 VDD sg13_lv_pmos w=4u l=0.13u
 .ends papcal_pump

@@ -9,7 +9,7 @@
 #
 #     tclsh scripts/wake.tcl DIR     (no DIR: $SIGNOFF_DIR, as a post script of a signoff bench)
 #
-# prints wake_ns, final_mv (o3) and step_mv (|o1 - o3|). A missing or failed time, or a bad
+# prints wake_ns, final_mv (o3), step_mv (|o1 - o3|) and residual_mv (|o3|). A missing or failed time, or a bad
 # record, prints its reason on stderr and no figure, and exits 1.
 
 source [file join [file dirname [file normalize [info script]]] servo.tcl]
@@ -115,6 +115,8 @@ proc ::wake::main {argv} {
         }
         puts [format "final_mv = %.4f" $final_mv]
         puts [format "step_mv = %.4f" $step_mv]
+        # the calibrated offset left after the bench offset, for its own bound of 1 mV
+        puts [format "residual_mv = %.4f" [expr {abs($final_mv)}]]
     }
     return 0
 }

@@ -63,7 +63,7 @@ test wake-1.1 {the first READY is within 1 mV of the final offset: t_ready1 - t_
     set d [figures $out]
     list $rc [dict get $d wake_ns] [near [dict get $d final_mv] 0.05 0.01] \
         [near [dict get $d step_mv] 0.30 0.01] [dict size $d] $err
-} {0 402.500 1 1 3 {}}
+} {0 402.500 1 1 4 {}}
 test wake-1.2 {only the first refresh is within 1 mV: t_ready2 - t_pd} {
     lassign [run [file join $cases wake_o2]] rc out err
     set d [figures $out]
@@ -81,11 +81,12 @@ test wake-1.4 {exactly 1 mV from the final offset counts as within} {
     list $rc $out
 } {0 {wake_ns = 402.500
 final_mv = 0.3500
-step_mv = 1.0000}}
+step_mv = 1.0000
+residual_mv = 0.3500}}
 test wake-1.5 {the figures in the order the bench prints them} {
     lassign [run [file join $cases wake_o2]] rc out err
     regexp -all -inline -line {^\w+} $out
-} {wake_ns final_mv step_mv}
+} {wake_ns final_mv step_mv residual_mv}
 
 # --- failures: status 1, no figure, the reason on stderr ---
 
