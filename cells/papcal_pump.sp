@@ -5,38 +5,41 @@
 *   d1 = CLKL through an inverter chain (after DOUT is valid: 0.3 ns ff .. 0.6 ns ss).
 *   X  = a node precharged to VDD while d1 is low and discharged from the rise of d1 by
 *        ITM (VBN units) into CT (cap_cmim) + wiring; the packet ends when X crosses the
-*        detector's threshold. Width = C x V / I, as the well's charge, so a step in mV
-*        tracks the MIM cap ratio and VDD, not the gates' speed.
+*        detector's threshold. Meant as width = C x V / I; measured, the width still
+*        follows the gates' speed (see doc/notes pump-packet-timing).
 *   P  = en & d1 & xb (en = CAL & !PD_A): CLKL stopped high keeps X low, stopped low
 *        keeps d1 low, CAL low keeps en low: no packet in any of these.
 * Polarity: DOUT = 1 -> W1 down, W2 up; DOUT = 0 -> W1 up, W2 down.
 * Four pump paths, one source each, the up side a mirror of the down side:
 *   U1 (MU1 from VDD) -> W1 up,  Z1 (tail TD1) <- W1 down,
 *   U2 (MU2 from VDD) -> W2 up,  Z2 (tail TD2) <- W2 down.
-*   Every source runs all through CAL; between packets each path's node dumps into its
-*   well's guard node Gi, a unity-gain copy of Wi (5T OTA, gate input on Wi: no DC load
-*   on the well). So U and Z rest at their well's own voltage: a packet moves no charge
+*   The fine-level sources run whenever PD_A is low, the coarse ones through CAL with
+*   GEAR; between packets each path's node dumps into its well's guard node Gi, a
+*   unity-gain copy of Wi (two-stage follower, gate input on Wi: no DC load on the well). So U and Z rest at their well's own voltage: a packet moves no charge
 *   between the well and the nodes' capacitance (which made up packets 60-90 % weaker
 *   than down and fine steps depend on the well's distance from VREST), and with the pump
 *   off the well switches see Vds = the guard's offset only (off-leakage, R7).
-*   Break before make at both edges, same for up and down: the fired path's dump switch
-*   opens on eA/eB = NAND(P, DOUT/DOUTB), its well switch closes on nA/nB = NAND(P2,
-*   DOUT/DOUTB), P2 = P two inverters later; the dump switch closes again on
-*   dA/dB = NAND(eA, nA) only after the well switch has opened. Paths not fired keep
-*   dumping (no node jumps).
-* Down tails TDi: 1 sub-unit (en) + 7 (enc), sub-unit sg13_lv_nmos w=1u l=1u on VBN
+*   Break before make at both edges, same for up and down: the dump switches open on
+*   dA/dB = NAND(eA, nA) (eA = NAND(P, DOUT)) before a well switch closes on nA/nB =
+*   NAND(P2, DOUT/DOUTB), P2 = P two inverters later, and close after it has opened.
+*   During a packet the two paths not fired feed each other (cross links), so no guard
+*   carries a packet's current.
+* Down tails TDi: 1 sub-unit (PD_A low) + 7 (enc = CAL & GEAR), sub-unit sg13_lv_nmos w=1u l=1u on VBN
 *   (~5 uA); cascode MCi with gate GLO = VLO - Vsg (replica MRL at VLO, same density):
 *   MCi starves as a well reaches VLO, so no well is pumped below VLO.
-* Up sources MUi = 2 x the mirror diode MPD, which carries side B of the common-mode pair.
+* Up sources MUi = 2.2 x the mirror diode MPD, which carries side B of the common-mode pair.
 * Common-mode loop (R4): NMOS pair, side A gates W1 and W2 (gates only), side B two gates
-*   on VREST; tail TC = a copy of TDi (8 or 1 sub-units). I_up = 2 I_B = I_down when
+*   on VREST; tail TC = a copy of TDi (8 or 1 sub-units). I_up = 2.2 I_B = I_down when
 *   (W1+W2)/2 = VREST; a common mode above VREST takes current from side B and weakens
 *   both up sources.
-* Coarse packet: 40 uA for about 0.32 ns, 13 fC, 2.7 mV on 4.8 pF; fine: 1/8 of it.
-* PD_A high or CAL low: every pump source off (gates of MU to VDD, tails' switches open),
-*   X held at VDD, all well switches open, U and Z on Gi. The guards run while PD_A is
-*   low (1 sub-unit each, 4 during CAL); with PD_A high they are off and the wells are
-*   tied to VDD in papcal_wellhold.
+* Coarse packet: 40 uA for the packet's width (target 0.33 ns, 13 fC, 2.75 mV on 4.8 pF);
+*   fine: 1 sub-unit, 1/8 of it.
+* CAL low, PD_A low (holding): no packet (P low, all well switches open); the fine-level
+*   sources, the common-mode loop's fine tail and the guards keep running, U and Z sit on
+*   Gi = Wi, so an open well switch sees Vds ~ the guard's offset. Current while holding
+*   ~75 uA (guards 2 x 25, sources 2 x 5 through the tails, CM tail 5, replica 5).
+* PD_A high: every current off (MU gates to VDD, tails' and guards' switches open, MO
+*   gates to VDD); the wells are tied to VDD in papcal_wellhold.
 
 .subckt papcal_pump VDD VSS DOUT DOUTB CLKL CAL GEAR PD_A VBN VREST W1 W2 VLO
 * ---- enables: en = CAL & !PD_A, enc = en & GEAR
@@ -54,22 +57,23 @@ XG1N nenc en ng1 VSS sg13_lv_nmos w=1u l=0.13u
 XG2N ng1 GEAR VSS VSS sg13_lv_nmos w=1u l=0.13u
 XG3P enc nenc VDD VDD sg13_lv_pmos w=1u l=0.13u
 XG3N enc nenc VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* ---- start delay: CLKL -> d1, 4 slow inverters (l=0.3u) and two fast
+* ---- start delay: CLKL -> d1, 2 slow inverters (l=0.3u) and two fast: the well switch
+* closes ~5 gates after d1 (P, Pb, P2, nA), after DOUT is valid (0.3 ff .. 0.6 ns ss);
+* 4 slow inverters put the packet's end after the CLKL fall at ss
 XD1P c1 CLKL VDD VDD sg13_lv_pmos w=0.5u l=0.3u
 XD1N c1 CLKL VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 XD2P c2 c1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
 XD2N c2 c1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-XD3P c3 c2 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
-XD3N c3 c2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-XD4P c4 c3 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
-XD4N c4 c3 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-XD7P d1n c4 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XD7N d1n c4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XD7P d1n c2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XD7N d1n c2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XD8P d1 d1n VDD VDD sg13_lv_pmos w=1u l=0.13u
 XD8N d1 d1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * ---- width timer: X precharged while d1 low, discharged by ITM (4 units) from d1 rise
 XXP X d1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XXN X d1 xs VSS sg13_lv_nmos w=1u l=0.13u
+* keeper: parks xs at VDD while d1 is low, so X ramps from VDD at the rise of d1 instead
+* of first sharing its charge with xs (which sat at VSS: ~40 % of the swing at once)
+XXK xs d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XITM xs VBN xe VSS sg13_lv_nmos w=2u l=1u m=4
 XITE xe en VSS VSS sg13_lv_nmos w=2u l=0.13u
 XCT X VSS cap_cmim w=2.3u l=2.3u
@@ -78,7 +82,7 @@ XT1P xn X VDD VDD sg13_lv_pmos w=1u l=0.13u
 XT1N xn X VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XT2P xb xn VDD VDD sg13_lv_pmos w=1u l=0.13u
 XT2N xb xn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* ---- P = en & d1 & xb ; nA = !(P & DOUT) ; nB = !(P & DOUTB)
+* ---- P = en & d1 & xb
 XP1P np en VDD VDD sg13_lv_pmos w=1u l=0.13u
 XP2P np d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XP3P np xb VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -110,38 +114,45 @@ XB1P nB P2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XB2P nB DOUTB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XB1N nB P2 nb1 VSS sg13_lv_nmos w=1u l=0.13u
 XB2N nb1 DOUTB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* dump-switch gates dA = !(eA & nA), dB = !(eB & nB) (high = open)
-XDA1P dA eA VDD VDD sg13_lv_pmos w=1u l=0.13u
-XDA2P dA nA VDD VDD sg13_lv_pmos w=1u l=0.13u
-XDA1N dA eA da1 VSS sg13_lv_nmos w=1u l=0.13u
-XDA2N da1 nA VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDB1P dB eB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XDB2P dB nB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XDB1N dB eB db1 VSS sg13_lv_nmos w=1u l=0.13u
-XDB2N db1 nB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* dump-switch gates dA = !(eA & nA), dB = !(eB & nB) (high = open): break before make at
+* both edges, the same for up and down: the dump opens on eA before the well switch
+* closes on nA, and closes only after the well switch has opened
+XDA1P dA eA VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDA2P dA nA VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDA1N dA eA da1 VSS sg13_lv_nmos w=2u l=0.13u
+XDA2N da1 nA VSS VSS sg13_lv_nmos w=2u l=0.13u
+XDB1P dB eB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDB2P dB nB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDB1N dB eB db1 VSS sg13_lv_nmos w=2u l=0.13u
+XDB2N db1 nB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* complements for the kick dummies
+XDAI dAb dA VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDAJ dAb dA VSS VSS sg13_lv_nmos w=1u l=0.13u
+XDBI dBb dB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XDBJ dBb dB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * ---- guards G1, G2: two-stage followers of W1, W2 (gate input on the well)
-* stage 1: 5T OTA, NMOS pair w=4u l=4u (sigma ~1.4 mV), PMOS mirror w=32u l=1u, tail half
-*   a sub-unit (~2.5 uA); the well drives the output-side gate (XGB), Gi the diode side.
-*   RGi (rppd, ~23 kohm) sits between the diode's drain and gate, so the diode works near
-*   the output device's Vsd.
+* stage 1: 5T OTA, NMOS pair w=4u l=4u (sigma ~1.4 mV), PMOS mirror w=32u l=1u, tail one
+*   sub-unit (~5 uA); the well drives the output-side gate (XGB), Gi the diode side.
+*   XGA is 3.85u wide against XGB's 4u: trims the systematic offset (-3 mV, the pair's
+*   and the mirror's unequal Vds) to within +-0.25 mV at tt/ss/ff (guard_op).
 * stage 2: PMOS common source MOi (gate o_i) from VDD into Gi, sink 4 sub-units (20 uA)
 *   on VBN; Miller cap CCi 0.5 pF from Gi to o_i. A plain 5T follower (output = the pair's
 *   drain) had to unbalance its pair by the load current: 10-20 mV off its well.
-XGA1 gr1 G1 gt1 VSS sg13_lv_nmos w=3.7u l=4u
+XGA1 gr1 G1 gt1 VSS sg13_lv_nmos w=3.85u l=4u
 XGB1 o1 W1 gt1 VSS sg13_lv_nmos w=4u l=4u
 XGM1 gr1 gr1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 XGD1 o1 gr1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGT1 gt1 VBN gs1 VSS sg13_lv_nmos w=0.5u l=1u
+XGT1 gt1 VBN gs1 VSS sg13_lv_nmos w=1u l=1u
 XGS1 gs1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMO1 G1 o1 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
 XGK1 G1 VBN gk1 VSS sg13_lv_nmos w=1u l=1u m=4
 XGL1 gk1 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
 XCC1 G1 o1 cap_cmim w=18.3u l=18.3u
-XGA2 gr2 G2 gt2 VSS sg13_lv_nmos w=3.7u l=4u
+XGA2 gr2 G2 gt2 VSS sg13_lv_nmos w=3.85u l=4u
 XGB2 o2 W2 gt2 VSS sg13_lv_nmos w=4u l=4u
 XGM2 gr2 gr2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 XGD2 o2 gr2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGT2 gt2 VBN gs2 VSS sg13_lv_nmos w=0.5u l=1u
+XGT2 gt2 VBN gs2 VSS sg13_lv_nmos w=1u l=1u
 XGS2 gs2 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMO2 G2 o2 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
 XGK2 G2 VBN gk2 VSS sg13_lv_nmos w=1u l=1u m=4
@@ -150,11 +161,11 @@ XCC2 G2 o2 cap_cmim w=18.3u l=18.3u
 * MO off in PD (o_i to VDD)
 XGP1 o1 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XGP2 o2 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* guard decoupling, 1 pF each to VDD (as the wells): a coarse packet's unbalance
-* (40 uA x 0.32 ns) moves Gi by ~13 mV, which the OTA takes back before the next cycle
+* guard decoupling, 1 pF each to VDD (as the wells): holds Gi against the dump
+* switches' kicks
 XCG1 G1 VDD cap_cmim w=26u l=26u
 XCG2 G2 VDD cap_cmim w=26u l=26u
-* ---- down tails TD1, TD2: 1 sub-unit (en) + 7 (enc), separate instances a well
+* ---- down tails TD1, TD2: 1 sub-unit (PD_A low) + 7 (enc), separate instances a well
 XTDA1 td1 VBN tda1 VSS sg13_lv_nmos w=1u l=1u
 XTDB1 td1 VBN tdb1 VSS sg13_lv_nmos w=1u l=1u m=7
 XTSA1 tda1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -194,7 +205,8 @@ XCS7 tcs7 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMPD rpd vpu VDD VDD sg13_lv_pmos w=29u l=0.5u ng=8
 * RPD (rppd, ~10 kohm) from the diode's drain to its gate: at the coarse 20 uA the
 * diode's drain sits ~0.2 V above its gate, so MPD works at Vsd ~0.2 V like MU1/MU2
-* (drain on a well at VDD - 0.2 V): a plain diode at Vsd = Vsg gave 13 % more than MU
+* (drain on a well at VDD - 0.2 V). MPD w=29u against MU's 2 x 32u: ratio 2.2, set so
+* the idle up and down currents match at tt (39.7 / 40.9 uA, pump_op); 2.0 gave 35/40
 XRPD rpd vpu VSS rppd w=0.5u l=19.2u
 XMU1 U1 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
 XMU2 U2 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
@@ -207,6 +219,17 @@ XUH1 G1 dB ug1 VDD sg13_lv_pmos w=6u l=0.13u
 XUW2 W2 nA U2 VDD sg13_lv_pmos w=4u l=0.13u
 XUG2 ug2 dA U2 VDD sg13_lv_pmos w=6u l=0.13u
 XUH2 G2 dB ug2 VDD sg13_lv_pmos w=6u l=0.13u
+* kick dummies on the switched nodes: PMOS w=1.5u (w=3u over-corrected), source and
+* drain on the node, gate on the dump gate's complement: when a dump switch opens, the node floats for a gate
+* delay and took its gate kick (~25 mV on U, more than a fine packet) into the well
+XKU1A U1 dAb U1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKU1B U1 dBb U1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKZ1A Z1 dAb Z1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKZ1B Z1 dBb Z1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKU2A U2 dAb U2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKU2B U2 dBb U2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKZ2A Z2 dAb Z2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XKZ2B Z2 dBb Z2 VDD sg13_lv_pmos w=1.5u l=0.13u
 * cross links: the two paths not fired feed each other during the packet (U1 -> Z2 on
 * DOUT, U2 -> Z1 on DOUTB), so no guard carries a packet's current (a guard that took
 * the idle source's 40 uA moved 20-60 mV off its well)

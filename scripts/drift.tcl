@@ -1,7 +1,7 @@
 # drift.tcl: the drift figure from the drift bench's servo records.
 #   tclsh scripts/drift.tcl [DIR]     (DIR defaults to $SIGNOFF_DIR)
-# Reads DIR/servo_d1_before.dat, servo_d1_after.dat (run with the bench offset) and
-# servo_d0_before.dat, servo_d0_after.dat (no bench offset); prints each run's change and
+# Reads DIR/servo_d1_before.dat, servo_d1_after.dat (slicer with the bench offset) and
+# servo_d0_before.dat, servo_d0_after.dat (no bench offset); prints each slicer's change and
 #   drift_mv = max(|d1_after - d1_before|, |d0_after - d0_before|)
 # Any bad or clipped record (scripts/servo.tcl's rules) fails: exit 1, no figure.
 source [file join [file dirname [info script]] servo.tcl]

@@ -13,3 +13,6 @@ still not 1/8 of coarse (coarse/fine 4.1-4.6 against 8).
 
 Tried and dropped: make-before-break (dump switches opened one gate after the well switch
 closed): it shorted each well to D for a gate delay and halved the packets.
+
+Second round: the shared dump node D is gone; each path dumps into its own well's guard
+(pump-up-packet.md, pump-guard-offset.md, pump-fine-kick.md).

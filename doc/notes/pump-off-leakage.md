@@ -12,3 +12,9 @@ Open: at a well near VDD the open switch is at Vsg = 0 whatever the other side d
 at ff. Needs long-channel or stacked off switches in the well paths (cost: on-resistance
 and gate kicks) - and with PD_A high the wellhold ties VLO to VDD, so the bench's PD window
 (wells forced low) shows 13 nA; in the macro the wells are at VDD in PD.
+
+Second round: the well switches now see the guard node Gi (a follower of the well) on their
+other side when the pump is off, so Vds is the guard's offset. blk_leak at ff: see the
+hand-back figures. Still open: a well at VDD (the guard cannot pull Gi to VDD while the
+fine tails draw from it) and PD_A high with the wells forced low (guards off; in the macro
+the wellhold ties the wells to VDD in PD).

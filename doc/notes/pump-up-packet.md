@@ -1,12 +1,27 @@
 # pump: up packets smaller than down packets
 
-Seen: coarse up steps 0.75-2.1 mV against down steps 2.25-3.2 mV (blk_pump, all corners);
-up/down match -60..-75 % against +-20 %; the common mode falls 23-58 mV in 80 decisions.
+Seen (first round): coarse up steps 0.8-1.9 mV against down 2.8-3.0 mV; up/down match
+-62..-79 %; the common mode fell 24-39 mV in 40-80 decisions. The whole slicer showed the
+wells' common mode walking from VREST (1.0 V) to 0.943 V during a wake.
 
-Cause: the up source MU (PMOS from VDD) has only VDD - W ~ 0.2 V of headroom, less the
-switch drop; at the packet's start the dump switch opens before the well switch closes and
-MU lifts U by ~0.1 V, so MU spends much of the packet in triode. The CM loop then cannot
-raise the up current far enough.
+Cause (second round, pump_fast, ideal references): the shared dump node D did not sit at
+VREST but at 0.90-0.94 V at tt - its 5T follower could not source the difference between
+the up and down currents - so U and Z rested 60-130 mV below the wells. Each packet first
+charged U's or Z's capacitance (MU's drain alone is ~80 fF) from D's level to the well's:
+up packets lost C x dV, down packets gained it. The packet's end was also make before
+break (the dump closed a gate before the well switch opened), shorting the well to D.
 
-Open: a gate-switched up source parked on its well (its drain never jumps), or a bigger
-up/down ratio trimmed by the CM loop over a wider range.
+Fix:
+1. Four paths, one source each (MU1, MU2 up; TD1, TD2 down), each parked between packets
+   on its own well's guard node Gi, a follower of Wi, so U and Z rest at the well's voltage.
+2. Break before make at both edges (dump gates NAND(eA, nA)).
+3. The two paths not fired feed each other during a packet (cross links), so no guard
+   carries a packet's current.
+4. The up mirror ratio 2.2 with a drain-to-gate resistor on the diode MPD, so MPD works at
+   MU's Vsd (~0.2 V): idle up/down currents 39.7/40.9 uA at tt (2.0 and a plain diode gave
+   35/40).
+
+Result (pump_fast, 10 coarse + 10 coarse + 10 fine + 10 fine decisions): coarse match
+-26 % tt (was -91 %); see the hand-back table for ss and ff. Open: the first ~5 coarse
+decisions after CAL rises are weak while vpu slews (MU's gates, ~0.6 pF, from its fine
+level), and the match is not yet inside +-20 % at every corner.
