@@ -68,14 +68,15 @@ XD7P d1n c2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XD7N d1n c2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XD8P d1 d1n VDD VDD sg13_lv_pmos w=1u l=0.13u
 XD8N d1 d1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* ---- width timer: X precharged while d1 low, discharged by ITM (4 units) from d1 rise
+* ---- width timer: X precharged while d1 low, discharged by ITM (8 units, 80 uA) from d1
+* rise; 4 units gave coarse steps of 4.4-4.8 mV, 7 gave 3.2-3.3 mV at tt/ss/ff
 XXP X d1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XXN X d1 xs VSS sg13_lv_nmos w=1u l=0.13u
 * keeper: parks xs at VDD while d1 is low, so X ramps from VDD at the rise of d1 instead
 * of first sharing its charge with xs (which sat at VSS: ~40 % of the swing at once)
 XXK xs d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XITM xs VBN xe VSS sg13_lv_nmos w=2u l=1u m=4
-XITE xe en VSS VSS sg13_lv_nmos w=2u l=0.13u
+XITM xs VBN xe VSS sg13_lv_nmos w=2u l=1u m=8
+XITE xe en VSS VSS sg13_lv_nmos w=4u l=0.13u
 XCT X VSS cap_cmim w=2.3u l=2.3u
 * detector: trip near VDD/2
 XT1P xn X VDD VDD sg13_lv_pmos w=1u l=0.13u
