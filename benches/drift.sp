@@ -2,7 +2,7 @@
 * Two slicers (papcal_analog) on one synthesised sequencer in d_cosim (only one co-simulation can
 * run in an ngspice process): slicer 1 has a bench offset of 38 mV inside its input short (on XM1, by
 * alter), about 0.9 of the fast corner's range, so the loop leaves one of its wells near VLO (figure
-* w_lo_mv: that well's distance above VLO, to be <= 10 mV); slicer 2 has none. The sequencer takes
+* w_lo_mv: |that well - VLO|, to be <= 10 mV); slicer 2 has none. The sequencer takes
 * slicer 1's decisions; both slicers share its PD_A, CLKL, PRESET, CAL and GEAR.
 * Wake (PD falls at 10 ns); the servos measure each offset after READY (430-686 ns); the clock stops
 * low from 690 ns for 100 us, then runs again and the servos measure once more (100.70-100.956 us).
@@ -44,7 +44,7 @@ tran 2n 101u 0 50n
 meas tran w1a find v(xana1.w1) at=680n
 meas tran w2a find v(xana1.w2) at=680n
 meas tran vloa find v(xana1.vlo) at=680n
-let w_lo_mv = (min(w1a, w2a) - vloa)*1e3
+let w_lo_mv = abs(min(w1a, w2a) - vloa)*1e3
 echo "w_lo_mv = $&w_lo_mv"
 linearize v(VOS1) v(VOS2)
 set wr_singlescale

@@ -12,8 +12,9 @@ when the well switch closed: more than a fine packet (1.6 fC). Make before break
 coarse step.
 
 Fix, partial: a kick dummy on each switched node (PMOS with source and drain on the node,
-gate on the dump gate's complement). w=3u over-corrected (W1 fine up -0.30 mV); w=1.5u:
-fine steps 0.37 / 0.58 / 0.01 / 0.51 mV (W1 down, W2 up, W1 up, W2 down) at tt.
+gate on the dump gate's complement). w=3u over-corrected (W1 fine up -0.30 mV); w=1.5u,
+after the timer fix: fine steps 0.50 / 0.93 / 0.10 / 0.73 mV (W1 down, W2 up, W1 up, W2
+down) at tt, coarse/fine 5.5 at every corner (target 8 +-25 %).
 
 Open: W1's fine up step is near zero and the paths A and B are not symmetric (U1's dump
 has its dB switch on the guard side, U2's dA switch on the node side; the floating node

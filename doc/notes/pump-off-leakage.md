@@ -14,7 +14,9 @@ and gate kicks) - and with PD_A high the wellhold ties VLO to VDD, so the bench'
 (wells forced low) shows 13 nA; in the macro the wells are at VDD in PD.
 
 Second round: the well switches now see the guard node Gi (a follower of the well) on their
-other side when the pump is off, so Vds is the guard's offset. blk_leak at ff: see the
-hand-back figures. Still open: a well at VDD (the guard cannot pull Gi to VDD while the
+other side when the pump is off, so Vds is the guard's offset. blk_leak at ff, with the
+5T guard: -4.5 pA at VDD-0.425 V, 51 pA at VDD-0.2 V, 10.8 nA at VDD; with the final
+two-stage guard: 173 pA, 276 pA, 7.9 nA: worse at the low end, cause not located yet
+(the guard's behaviour at a well forced 0.425 V under VDD, or the dummies' gates). Still open: a well at VDD (the guard cannot pull Gi to VDD while the
 fine tails draw from it) and PD_A high with the wells forced low (guards off; in the macro
 the wellhold ties the wells to VDD in PD).

@@ -1,14 +1,17 @@
 # pump: packet width and timing over corners
 
-Seen (pump_fast; switch-closing to switch-opening of the well switch, from the CLKL
-rise): the packet width and so the coarse step follow the gates' speed; at ss the packet
-ends after the CLKL fall (1.0 ns). Figures in the hand-back table.
+Seen (pump_fast): the packet width, and so the coarse step, followed the gates' speed:
+coarse 1.8 / 2.2 / 1.2 mV at tt / ss / ff; at ss the well switch opened 1.31 ns after the
+CLKL rise, after the CLKL fall.
 
-Cause: the width timer X is discharged by ITM through a series switch; while d1 is low the
-node between them sits at VSS, so at d1's rise X first shares its charge with it (~10 fF
-against ~15 fF) and the ramp that remains is short: the detector's and the gates' delays,
-not C x V / I, set most of the width.
+Cause: the width timer X is discharged by ITM through a series switch; while d1 was low
+the node between them sat at VSS, so at d1's rise X first shared its charge with it and
+the ramp that remained was short: the gates' delays, not C x V / I, set the width.
 
-Open: a keeper that parks the timer's current node at VDD between packets (so X ramps from
-VDD at ITM / (C_X + C_node)), a larger CT so the ramp dominates, and a start delay cut by
-one slow inverter pair so the packet ends by ~0.95 ns at ss. Not done in this round.
+Fix: a keeper parks that node at VDD while d1 is low, so X ramps from VDD at ITM / C; ITM
+8 units. Coarse step now 3.08 / 2.99 / 3.02 mV (tt / ss / ff), flat within 3 %. The start
+delay lost one slow inverter pair (well switch closes 0.49 / 0.71 / 0.39 ns after CLKL).
+
+Open: at ss the switch still opens at 1.27 ns, after the CLKL fall; the width (~0.56 ns
+at ss, 0.46 tt) is C x V / I and needs a smaller CT with more ITM to end by 1.0 ns, and the
+step sits at the top of 2.5-3 mV (ITM 9 units would centre it).

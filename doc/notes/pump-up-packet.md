@@ -22,6 +22,7 @@ Fix:
    35/40).
 
 Result (pump_fast, 10 coarse + 10 coarse + 10 fine + 10 fine decisions): coarse match
--26 % tt (was -91 %); see the hand-back table for ss and ff. Open: the first ~5 coarse
+-14.7 / -14.0 / -9.2 % at tt / ss / ff (was -91 % at tt); common mode -5.5 / -4.7 / -3.7
+mV over the 40 decisions (was -24 mV at tt). Open: the first ~5 coarse
 decisions after CAL rises are weak while vpu slews (MU's gates, ~0.6 pF, from its fine
 level), and the match is not yet inside +-20 % at every corner.
