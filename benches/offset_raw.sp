@@ -1,8 +1,9 @@
 * offset_raw: uncalibrated input offset of the slicer (core + SR latch), wells at VREST.
 * Clock 500 MHz on CLKL, 200 ohm sources at vcm, 10 fF on DOUT/DOUTB. The servo (benches/servo.inc)
-* finds the offset: 24 coarse cycles of 1 mV, then 0.1 mV; scripts/servo.tcl averages its last 64.
+* finds the offset: 24 coarse cycles of 1 mV, then 236 of 0.1 mV (a seed beyond 24 mV, or one whose
+* servo creeps, still settles: 136 were too few for seed 28 at ss); scripts/servo.tcl averages its last 64.
 .include benches/servo.inc
-.param tclk=2n ncoarse=24 nfine=136
+.param tclk=2n ncoarse=24 nfine=236
 .param tend={(ncoarse+nfine+2)*tclk}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -28,11 +29,11 @@ CLP DOUT 0 10f
 CLN DOUTB 0 10f
 .save v(VOS) v(DOUT)
 .control
-tran 2n 324n 0 10p
+tran 2n 524n 0 10p
 linearize V(VOS)
 let vos = v(vos)
 let rail = 0*vos + 48m
-let win = (time gt 0.1n) and (time lt 324n)
+let win = (time gt 0.1n) and (time lt 524n)
 set wr_singlescale
 set wr_vecnames
 wrdata servo_offset_mv.dat vos rail win

@@ -6,7 +6,8 @@
 # Synthesises rtl/papcal_seq.sv with syn/papcal_seq.ys, times it with the typical Liberty
 # (syn/papcal_seq_sta.tcl, whose SDF gives the gate-level run its cell delays), runs
 # tests/seq/tb_papcal_seq.sv on both views with Icarus, and checks that the committed
-# cells/papcal_seq.sp is what syn/seq_netlist.tcl makes of this netlist.
+# cells/papcal_seq.sp is what syn/seq_netlist.tcl makes of this netlist; run by signoff, also that
+# the papcal_seq in $SIGNOFF_NETLIST (what its benches simulate) is that netlist.
 # Prints one line "failures = N" (the sum) and exits 0 when every step ran to its end;
 # a missing tool, a failed synthesis or compile, or a bench that stopped early exits 1.
 set -u
@@ -68,6 +69,18 @@ if cmp -s "$B/papcal_seq.sp" cells/papcal_seq.sp; then
 else
     echo "netlist: cells/papcal_seq.sp differs from this synthesis (make seq-netlist)"
     total=$((total + 1))
+fi
+
+# ---- under signoff: the papcal_seq that its benches simulate ($SIGNOFF_NETLIST) is this synthesis's
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    [ -f "$SIGNOFF_NETLIST" ] || die "SIGNOFF_NETLIST $SIGNOFF_NETLIST is missing"
+    sub() { awk '/^\.subckt papcal_seq /,/^\.ends/' "$1"; }
+    if [ -n "$(sub "$SIGNOFF_NETLIST")" ] && cmp -s <(sub "$SIGNOFF_NETLIST") <(sub "$B/papcal_seq.sp"); then
+        echo "netlist: signoff's papcal_seq is this synthesis"
+    else
+        echo "netlist: signoff's papcal_seq ($SIGNOFF_NETLIST) is not this synthesis"
+        total=$((total + 1))
+    fi
 fi
 
 echo "failures = $total"

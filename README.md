@@ -28,11 +28,33 @@ and slices at the typical corner; several rows are not met yet and stand in `sig
 
 ## Results
 
-Each figure is from the run named beside it (`sim B C` = `signoff sim signoff/papcal.toml B
---corner C`, on the schematic, 2026-12-23). A figure that misses its limit is in
-`signoff/pending`.
+A figure that misses its limit is listed in `signoff/pending`.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/papcal.toml` run by `.ci/run` in a clean clone of commit
+d8c00d2 on 2026-12-23 (schematic; the core is not drawn yet, so nothing is extracted). tt = 1.2 V
+27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 639 | 1191 | 451 | ss misses (pending) |
+| range, smaller direction (mV) | >= 15 | | 41.0 | 42.7 | met on the schematic |
+| uncalibrated offset sigma, 30 seeds (mV) | goal: range / 3 sigma >= 1 | | 8.08 (1.69) | 6.29 (2.26) | goals met |
+| wake, PD low to READY within 1 mV of final (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
+| drift over 100 us, clock stopped (mV) | <= 1 | | | 2.18 | misses (pending) |
+| active power, 500 MHz (mW) | <= 0.8 | 0.252 | | | met (the sequencer's share not in it) |
+| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.109 / 0.110 | | | met |
+| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.533 | 0.489 | 0.587 | met |
+| calibrated offset sigma, model (mV) | <= 2 | | | | model not built (pending) |
+| model against transistors (mV) | <= 0.6 | | | | not built (pending) |
+| bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | 0 | 0 | met |
+| offset left after +15 mV in the short (mV) | <= 1 | 0.04 | 2.44 | 0.06 | ss misses (pending) |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | 3.9 | 9.7 | 4.5 | ss misses (pending) |
+| wells' common mode at READY vs VREST (mV) | <= 20 | 61.9 | 10.6 | 25.7 | tt, ff miss (pending) |
+| input capacitance (fF) | <= 80 | 43.6 | 44.4 | 43.9 | met |
+| sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
+
+The drift figure is from `signoff sim signoff/papcal.toml drift --corner ff` at commit cb0acf4,
+the same circuit.
 
 ## Set-up
 
