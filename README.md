@@ -56,6 +56,10 @@ d8c00d2 on 2026-12-23 (schematic; the core is not drawn yet, so nothing is extra
 The drift figure is from `signoff sim signoff/papcal.toml drift --corner ff` at commit cb0acf4,
 the same circuit.
 
+Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
+inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current);
+both were caught in the same run (faults: 2 of 2).
+
 ## Set-up
 
     make sim CORNER=tt     # the whole slicer wakes, calibrates and slices PRBS7 at +-10 mV, 500 MHz
