@@ -58,7 +58,7 @@ the same circuit.
 
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
 inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current);
-both were caught in the same run (faults: 2 of 2).
+both were caught in the run named above (faults: 2 of 2).
 
 ## Set-up
 
