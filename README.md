@@ -30,17 +30,18 @@ and slices at the typical corner; several rows are not met yet and stand in `sig
 
 A figure that misses its limit is listed in `signoff/pending`.
 
-Figures from `signoff run signoff/papcal.toml` run by `.ci/run` in a clean clone of commit
-d8c00d2 on 2026-12-23 (schematic; the core is not drawn yet, so nothing is extracted). tt = 1.2 V
+Figures from `signoff run signoff/papcal.toml` run by `.ci/run` in clean clones of commits
+d8c00d2 and 9a7c3f3 on 2026-12-23 (the same figures in both, but for the ss offset sigma, whose
+servo got a longer fine phase in 9a7c3f3: 9a7c3f3's is given) (schematic; the core is not drawn yet, so nothing is extracted). tt = 1.2 V
 27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 639 | 1191 | 451 | ss misses (pending) |
 | range, smaller direction (mV) | >= 15 | | 41.0 | 42.7 | met on the schematic |
-| uncalibrated offset sigma, 30 seeds (mV) | goal: range / 3 sigma >= 1 | | 8.08 (1.69) | 6.29 (2.26) | goals met |
+| uncalibrated offset sigma, 30 seeds (mV) | goal: range / 3 sigma >= 1 | | 8.17 (1.68) | 6.29 (2.26) | goals met |
 | wake, PD low to READY within 1 mV of final (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| drift over 100 us, clock stopped (mV) | <= 1 | | | 2.18 | misses (pending) |
+| drift over 100 us, clock stopped (mV) | <= 1 | | | 1.91 | misses (pending) |
 | active power, 500 MHz (mW) | <= 0.8 | 0.252 | | | met (the sequencer's share not in it) |
 | power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.109 / 0.110 | | | met |
 | input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.533 | 0.489 | 0.587 | met |
@@ -53,8 +54,7 @@ d8c00d2 on 2026-12-23 (schematic; the core is not drawn yet, so nothing is extra
 | input capacitance (fF) | <= 80 | 43.6 | 44.4 | 43.9 | met |
 | sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
 
-The drift figure is from `signoff sim signoff/papcal.toml drift --corner ff` at commit cb0acf4,
-the same circuit.
+
 
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
 inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current);
