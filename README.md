@@ -31,15 +31,14 @@ and slices at the typical corner; several rows are not met yet and stand in `sig
 A figure that misses its limit is listed in `signoff/pending`.
 
 Figures from `signoff run signoff/papcal.toml` run by `.ci/run` in clean clones of commits
-d8c00d2 and 9a7c3f3 on 2026-12-23 (the same figures in both, but for the ss offset sigma, whose
-servo got a longer fine phase in 9a7c3f3: 9a7c3f3's is given) (schematic; the core is not drawn yet, so nothing is extracted). tt = 1.2 V
+d8c00d2 and 9a7c3f3 on 2026-12-23; where the two differ, 9a7c3f3's is given (schematic; the core is not drawn yet, so nothing is extracted). tt = 1.2 V
 27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 639 | 1191 | 451 | ss misses (pending) |
 | range, smaller direction (mV) | >= 15 | | 41.0 | 42.7 | met on the schematic |
-| uncalibrated offset sigma, 30 seeds (mV) | goal: range / 3 sigma >= 1 | | 8.17 (1.68) | 6.29 (2.26) | goals met |
+| uncalibrated offset sigma, 30 seeds (mV) | goal: range / 3 sigma >= 1 | | no figure: 2 seeds' servos do not settle (28 give 8.24, 1.66) | 6.29 (2.26) | ss goal pending, ff met |
 | wake, PD low to READY within 1 mV of final (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
 | drift over 100 us, clock stopped (mV) | <= 1 | | | 1.91 | misses (pending) |
 | active power, 500 MHz (mW) | <= 0.8 | 0.252 | | | met (the sequencer's share not in it) |
