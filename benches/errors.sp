@@ -3,7 +3,9 @@
 * (benches/cosim/papcal_seq.inc), wired as papcal. RST_N (the lane's power-on reset) rises at 5 ns,
 * PD falls at 10 ns; the pins rest at vcm through the lane's 200 ohm sources until READY (about
 * 414 ns); from 499.5 ns they carry 127 bits of PRBS7.
-* A bench counter reads DOUT 1.1 ns after each sampling edge and adds 1 V a wrong bit.
+* A bench counter reads DOUT 1.1 ns after each sampling edge and adds 1 V a wrong bit. The d_cosim
+* sequencer gives CLKL with no clock-gate delay, so the ss figure leaves out the ~300 ps of the kit's
+* clock gate that the delay bench counts (1191 ps CLK pin to DOUT at ss, past this strobe).
 * Figures: errors (bits wrong of 127), ready_ns (PD low to READY), cal_err (0/1 at the end), and
 * power_mw: the supply's average power while slicing (520-750 ns), IBIAS included (it is drawn from
 * VDD here); the sequencer's share is not in it (d_cosim: see seq_gates for its transistor power).
