@@ -1,21 +1,152 @@
-Design review of the plan, second round: cases
-===============================================
+.. ---------------------------------------------------------------------------------------------
+.. design_review.rst: review findings and the tests covering them
+.. ---------------------------------------------------------------------------------------------
 
-Cases found by reading the plan and the specification (nothing was simulated in that review),
-each checked here against what is built.
+papcal: design review findings
+==============================
 
-1. The wake bench had no offset to remove
------------------------------------------
-Held for the plan: with no mismatch and no bench offset the wells start at the answer, so a loop
-too slow for the range still reports a quick wake. Now the wake bench puts +15 mV inside the input
-short (on the preamp's input device XM1, by ngspice ``alter``), and two rows of the project's own
-bound what it leaves: ``residual`` (the final offset's magnitude at most 1 mV) and
-``cal_err_wake`` (CAL_ERR low). The -15 mV run is not built yet (listed in signoff/pending).
+1. Sources
+----------
 
-2. CAL_REQ was neither a level nor an edge
-------------------------------------------
-Held for the plan. Now defined: a synchronised rising edge of CAL_REQ while READY is high starts
-one refresh; a level held past READY starts nothing more; CAL_REQ must return low before another
-request counts; an edge while READY is low is ignored. The sequencer's bench
-(tests/seq/tb_papcal_seq.sv) runs a request held past READY (exactly one refresh) and a second
-request after CAL_REQ went low (a second refresh), on the RTL and on the gate-level netlist.
+R1-R9 are the first round of the plan's design review, R10-R14 its second round (the plan's
+design review, both tables). C1 and C2 are the project's own round on the plan and the
+specification, by reading. Figures marked CI come from ``signoff run signoff/papcal.toml`` in
+the clean-clone run named in the README's results; ``sim`` marks a single ``signoff sim`` run.
+
+2. Findings
+-----------
+
+The table gives each finding's failing case, its severity, the fix, the test that covers it, the
+test's figure and its status. A figure that misses is a listed miss in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 18 20 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test
+     - figure
+     - status
+   * - R1
+     - PRESET cannot move the wells to VREST in its window
+     - serious
+     - PRESET follower in papcal_wellhold
+     - wake: preset_w1_mv, preset_w2_mv (rows preset_w1, preset_w2, at most 5 mV)
+     - {R1}
+     - {R1s}
+   * - R2
+     - the CAL short shorts nothing; the lane's differential is calibrated into the wells
+     - serious
+     - series switches and CAL join in papcal_preamp
+     - cal_pins: a refresh with +-50 mV PRBS7 on the pins, one with a static 10 mV (rows
+       pins_prbs, pins_static, at most 0.2 mV, tt)
+     - {R2}
+     - {R2s}
+   * - R3
+     - limit cycle larger than the agreement limit
+     - serious
+     - two gears in papcal_seq and papcal_pump
+     - wake prints dw_pp_mv, W1 - W2 peak to peak over the 16 fine cycles before READY
+     - {R3}
+     - printed, no bound; the agreement row comes with the model (pending ``model``)
+   * - R4
+     - the wells' common mode walks
+     - serious
+     - common-mode loop in papcal_pump
+     - wake: row well_cm at READY; refresh10: a wake and ten refreshes, row well_cm_refresh
+       (largest of the eleven READYs, at most 20 mV, tt)
+     - {R4}
+     - {R4s}
+   * - R5
+     - power-down waits for a clock that may be stopped
+     - serious
+     - PD asserts PD_A asynchronously in papcal_seq
+     - pd (CLK stopped before PD), pd_run (CLK running): rows pd_current, pd_clock_running
+     - {R5}
+     - {R5s}
+   * - R6
+     - READY was only a timer
+     - serious
+     - one packet a clock edge; convergence check and sticky CAL_ERR in papcal_seq
+     - tests/seq (CAL_ERR cases on the RTL and the gates); calerr: +100 mV bench offset, CLK
+       stopped high and low for 100 ns in the coarse phase (rows cal_err_beyond,
+       clk_stop_high, clk_stop_low, every corner)
+     - {R6}
+     - {R6s}
+   * - R7
+     - hold-leakage budget too low
+     - serious
+     - even-finger loads, source inside; hold caps 4.5 pF
+     - drift (a slicer with a well near VLO and one with no offset, ff); rows drift,
+       drift_well_near_vlo
+     - {R7}
+     - {R7s}
+   * - R8
+     - Pelgrom per device, not per pair
+     - moderate
+     - input pair W*L = 5 um^2 a device
+     - noise prints cin_ff (row cin, at most 80 fF); offset_raw rows
+     - {R8}
+     - {R8s}
+   * - R9
+     - the offset servo could not reach a 3 sigma die
+     - serious
+     - two-rate servo, benches/servo.inc
+     - scripts/servo.tcl fails a record at its rail; tests/tcl/servo.test with clipped records
+     - {R9}
+     - met
+   * - R10
+     - hold leakage budgeted at the bottom of the well range only
+     - serious
+     - switches on the wells stacked or held at Vsg < 0
+     - blk_leak swept over the well range at ff; drift printing each well's change
+     - not built
+     - pending ``R10``
+   * - R11
+     - the packet fires on the latch's common-mode plateau
+     - serious
+     - completion read as a difference with skewed thresholds
+     - pump block bench with SP = SN at 0.45-0.6 V (row completion)
+     - not built
+     - pending ``R11``
+   * - R12
+     - the power bench with the sequencer on transistor cells runs past CI's time
+     - moderate
+     - the transistor-cell part starts in READY
+     - power with the sequencer's current
+     - not built
+     - pending ``seq-idle-power``
+   * - R13
+     - the pump's discharge uses up VLO's +-25 mV
+     - moderate
+     - VLO budgeted with the pump running
+     - blk_hold: VLO with the pump running, tt, ss, ff
+     - not built
+     - pending ``R13``
+   * - R14
+     - rows the plan calls locked were not in the lock
+     - moderate
+     - the lock holds errors_tt, errors, stability, seq_bench and the flow's rows
+     - signoff's lock comparison
+     - ``signoff lock``: LOCK PASS; errors and errors_tt are the locked rows now
+     - met; stability and flow_* pending
+   * - C1
+     - the wake bench had no offset to remove: a loop too slow for the range still reports a
+       quick wake
+     - serious
+     - a bench offset inside the input short (XM1 delvto, by alter)
+     - wake (+15 mV) and wake_neg (-15 mV): rows residual, residual_neg (at most 1 mV),
+       cal_err_wake, cal_err_wake_neg, wake, wake_neg
+     - {C1}
+     - {C1s}
+   * - C2
+     - CAL_REQ was neither a level nor an edge
+     - moderate
+     - a synchronised rising edge while READY starts one refresh; a held level starts nothing
+     - tests/seq: a request held past READY, a second after CAL_REQ fell, on the RTL and the
+       gates (row seq_bench)
+     - {C2}
+     - met

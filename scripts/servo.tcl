@@ -1,24 +1,11 @@
-# servo.tcl: the offset of a bench's servo record (architecture, "How offsets are measured").
-#
-# A bench finds an offset with an ideal integrator driven by DOUT that feeds the differential
-# input: 1 mV a cycle in the coarse phase (24 cycles, longer in the range bench), then 0.1 mV a
-# cycle. The offset is the average of the window's last 64 cycles. A record whose servo touches
-# its rail in those cycles, or is still slewing there, gives no figure (design review R9: a
-# clipped servo biases the sample sigma low and lets the range goal pass falsely).
-#
-# The deck writes each window with `linearize` (one row a clock cycle) and `wrdata` under
-# wr_singlescale and wr_vecnames, as servo_<figure>.dat in its run folder:
-#     time  vos  rail  win        (seconds, volts, volts, 0 or 1)
-#
-# Library: source this file and call ::servo::measure FILE (offset in V), or ::servo::read,
-# ::servo::check and ::servo::offset on their own. Every check raises a Tcl error whose
-# -errorcode is {SERVO <what>} and whose message names the file and the reason.
-#
-# Command line:
-#     tclsh scripts/servo.tcl DIR        every DIR/servo_*.dat, printed as "<figure> = <mV>"
-#     tclsh scripts/servo.tcl FILE ...   the named records
-# With no argument it reads $SIGNOFF_DIR (a post script of a signoff bench). A record that fails
-# prints its reason on stderr and no figure; the exit status is then 1 (2 for a usage error).
+# ----------------------------------------------------------------------------------------------
+# servo.tcl: offset of a bench's servo record
+# ----------------------------------------------------------------------------------------------
+# Record: servo_<figure>.dat, wrdata of time vos rail win (wr_singlescale, wr_vecnames).
+# Offset: average of the window's last 64 cycles.
+# A record at its rail or still slewing gives no figure (design review R9).
+# Usage: tclsh scripts/servo.tcl DIR | FILE ...   (no argument: $SIGNOFF_DIR)
+# Library: ::servo::measure FILE (V); errors carry -errorcode {SERVO <what>}.
 
 namespace eval ::servo {
     variable header {time vos rail win}
@@ -204,6 +191,26 @@ proc ::servo::records {args} {
         }
     }
     return $files
+}
+
+# Command line of a script whose figures come from one run folder: prints each "name = mV" of
+# the dict that the command prefix $figures returns for DIR (default $SIGNOFF_DIR); 1 on a bad record, 2 on usage.
+proc ::servo::dir_main {name figures argv} {
+    if {[llength $argv] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+        set argv [list $::env(SIGNOFF_DIR)]
+    }
+    if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
+        puts stderr "usage: tclsh $name.tcl DIR"
+        return 2
+    }
+    if {[catch {{*}$figures [lindex $argv 0]} fig]} {
+        puts stderr "$name: $fig"
+        return 1
+    }
+    dict for {k mv} $fig {
+        puts [format "%s = %.4f" $k $mv]
+    }
+    return 0
 }
 
 # Print "<figure> = <mV>" for every good record; 0 when all are good, else 1.

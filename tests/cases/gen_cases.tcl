@@ -1,13 +1,10 @@
-# gen_cases.tcl generates the servo records and wake run folders under tests/cases/ (tclsh tests/cases/gen_cases.tcl).
-#
-# Each record is a simulated bang-bang servo as a bench's deck writes it (ngspice linearize and
-# wrdata, wr_singlescale, wr_vecnames; one row a 2 ns clock cycle): an integrator driven by the
-# slicer's decision, 1 mV a cycle in the coarse phase, then 0.1 mV a cycle, clamped to
-# [-rail, +rail], around a true offset. The decision sees a little Gaussian noise (0.02 mV rms)
-# from a fixed-seed generator, so the files are the same on every run. True offsets lie halfway
-# between two 0.1 mV steps, so a converged servo dithers about them and the average of its last
-# 64 cycles is the true offset within 0.01 mV (checked here before anything is written).
-# The faulty records are made from clean ones by the edits named beside each.
+# ----------------------------------------------------------------------------------------------
+# gen_cases.tcl: servo records and run folders for the tests
+# ----------------------------------------------------------------------------------------------
+# Usage: tclsh tests/cases/gen_cases.tcl   (the same files on every run)
+# Record: a bang-bang servo, 1 mV then 0.1 mV a 2 ns cycle, clamped at +-rail.
+# Decision noise: 0.02 mV rms from a fixed-seed generator.
+# True offsets halfway between two 0.1 mV steps: the last 64 cycles average to them within 0.01 mV.
 
 set here [file dirname [file normalize [info script]]]
 set period 2e-9
@@ -212,3 +209,14 @@ wakelog $c/wake_bad_o3/run.log $times
 wakerun $c/wake_no_o2 0.35 0.15 0.05 31
 file delete $c/wake_no_o2/servo_o2.dat
 wakelog $c/wake_no_o2/run.log $times
+
+# drift run folders: servo_before after READY (430 ns), servo_after after the 100 us stop.
+proc driftrun {dir before after s} {
+    write $dir/servo_before.dat [text [clean $before 48 24 96 $s 428e-9]]
+    write $dir/servo_after.dat [text [clean $after 48 24 96 [expr {$s + 1}] 100.698e-6]]
+}
+# drift 0.90 mV, the offset falling
+driftrun $c/drift_ok 0.35 -0.55 61
+# the after record clipped
+driftrun $c/drift_clip 0.35 -0.55 61
+write $c/drift_clip/servo_after.dat [text [rows [servo -30.0 24 24 96 0.02 65] 24 100.698e-6]]

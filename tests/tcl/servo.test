@@ -1,43 +1,15 @@
-# servo.test: scripts/servo.tcl, the offset of a servo record (design review R9 among them).
-# Cases are in tests/cases/ (tests/cases/gen_cases.tcl makes them); tests/tcl/README.md lists them.
-
-package require tcltest 2.5
-namespace import ::tcltest::*
+# ----------------------------------------------------------------------------------------------
+# servo.test: scripts/servo.tcl, offset of a servo record
+# ----------------------------------------------------------------------------------------------
+# Cases: tests/cases/ (tests/cases/gen_cases.tcl); listed in tests/tcl/README.md.
+set script [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] scripts servo.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 configure {*}$argv
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set cases [file join $root tests cases]
-set script [file join $root scripts servo.tcl]
 source $script
-unset -nocomplain ::env(SIGNOFF_DIR)
-
-# The script as a command: {exit-status stdout stderr}.
-proc run {args} {
-    close [file tempfile out servo.stdout]
-    close [file tempfile err servo.stderr]
-    set rc [catch {exec [info nameofexecutable] $::script {*}$args > $out 2> $err} msg opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    set texts {}
-    foreach path [list $out $err] {
-        set f [open $path]
-        lappend texts [string trim [read $f]]
-        close $f
-        file delete $path
-    }
-    return [list $rc {*}$texts]
-}
 
 # The offset of a record in mV.
 proc mv {path} {
     return [expr {[::servo::measure [file join $::cases $path]] * 1e3}]
-}
-
-# True when two numbers agree within tol.
-proc near {a b tol} {
-    return [expr {abs($a - $b) <= $tol}]
 }
 
 # A record in memory: the given window values (V), a rail, win = 1 throughout.

@@ -1,50 +1,11 @@
-# wake.test: scripts/wake.tcl, the wake figure from a run folder of the wake bench.
-# Cases are in tests/cases/wake_*/ (tests/cases/gen_cases.tcl makes them); tests/tcl/README.md
-# lists them.
-
-package require tcltest 2.5
-namespace import ::tcltest::*
+# ----------------------------------------------------------------------------------------------
+# wake.test: scripts/wake.tcl, wake figure from a run folder
+# ----------------------------------------------------------------------------------------------
+# Cases: tests/cases/ (tests/cases/gen_cases.tcl); listed in tests/tcl/README.md.
+set script [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] scripts wake.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 configure {*}$argv
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set cases [file join $root tests cases]
-set script [file join $root scripts wake.tcl]
 source $script
-unset -nocomplain ::env(SIGNOFF_DIR)
-
-# The script as a command: {exit-status stdout stderr}.
-proc run {args} {
-    close [file tempfile out wake.stdout]
-    close [file tempfile err wake.stderr]
-    set rc [catch {exec [info nameofexecutable] $::script {*}$args > $out 2> $err} msg opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    set texts {}
-    foreach path [list $out $err] {
-        set f [open $path]
-        lappend texts [string trim [read $f]]
-        close $f
-        file delete $path
-    }
-    return [list $rc {*}$texts]
-}
-
-# The figures a run prints, as a dict.
-proc figures {out} {
-    set d {}
-    foreach line [split $out \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set d $name $value
-        }
-    }
-    return $d
-}
-
-proc near {a b tol} {
-    return [expr {abs($a - $b) <= $tol}]
-}
 
 # A run log in a temporary file with the given text; returns its path.
 proc log {text} {

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------------------------
+* drift.inc: offset before and after 100 us, clock stopped
+* ----------------------------------------------------------------------------------------------
+* Parameter voff: bench offset inside the input short (XM1 delvto, by alter).
+* Servo windows, 128 cycles: before 430-686 ns, after 100.70-100.956 us.
+* Clock stops low from 690 ns for 100 us (benches/drift_clk.inc, no breakpoints in the stop).
+.include benches/slicer.inc
+.include benches/servo.inc
+.include benches/drift_clk.inc
+.csparam voff={voff}
+VREQ CAL_REQ 0 0
+VPIN VPIN 0 0
+VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0
++ 100.6999u 0 100.7u 1m 100.7479u 1m 100.748u 0.1m 100.9559u 0.1m 100.956u 0)
+Xservo DOUT STEP G VOS servo
+.save v(VOS) v(READY) v(xana.w1) v(xana.w2) v(xana.vlo)
+.control
+alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = $&voff
+tran 2n 101u 0 50n
+* wells and VLO at the stop, and each well's change over it
+meas tran w1a find v(xana.w1) at=680n
+meas tran w2a find v(xana.w2) at=680n
+meas tran vloa find v(xana.vlo) at=680n
+meas tran w1b find v(xana.w1) at=100.69u
+meas tran w2b find v(xana.w2) at=100.69u
+let w_lo_mv = abs(min(w1a, w2a) - vloa)*1e3
+let dw1_mv = (w1b - w1a)*1e3
+let dw2_mv = (w2b - w2a)*1e3
+echo "w_lo_mv = $&w_lo_mv"
+echo "dw1_mv = $&dw1_mv"
+echo "dw2_mv = $&dw2_mv"
+linearize v(VOS)
+set wr_singlescale
+set wr_vecnames
+let rail = 0*time + 48m
+let vos = v(vos)
+let win = (time gt 429n) and (time lt 686n)
+wrdata servo_before.dat vos rail win
+let win = (time gt 100.699u) and (time lt 100.956u)
+wrdata servo_after.dat vos rail win
+.endc

@@ -1,4 +1,4 @@
-# papcal
+# papcal: half-rate data slicer with offset calibration
 
 papcal is one of the two half-rate data slicers of a 1 Gb/s SerDes receive lane: a hard macro on
 IHP SG13G2 (sg13_lv MOS, 1.08-1.32 V, -20 to 85 C). A preamplifier, whose diode PMOS loads sit each
@@ -26,40 +26,31 @@ and slices at the typical corner; several rows are not met yet and stand in `sig
                             ─► PD_A, CLKL (gated latch clock), PRESET, CAL, GEAR, READY, CAL_ERR
 ```
 
-## Results
+## 1. Results
 
-A figure that misses its limit is listed in `signoff/pending`.
+The table below gives each row's figure at each corner. A figure that misses its limit is listed
+in `signoff/pending`.
 
-Figures from `signoff run signoff/papcal.toml` run by `.ci/run` in clean clones of commits
-d8c00d2 and 9a7c3f3 on 2026-12-23; where the two differ, 9a7c3f3's is given (schematic; the core is not drawn yet, so nothing is extracted). tt = 1.2 V
-27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C.
+{RUN}
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 639 | 1191 | 451 | ss misses (pending) |
-| range, smaller direction (mV) | >= 15 | | 41.0 | 42.7 | met on the schematic |
-| uncalibrated offset sigma, 30 seeds (mV) | goal: range / 3 sigma >= 1 | | no figure: 2 seeds' servos do not settle (28 give 8.24, 1.66) | 6.29 (2.26) | ss goal pending, ff met |
-| wake, PD low to READY within 1 mV of final (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| drift over 100 us, clock stopped (mV) | <= 1 | | | 1.91 | misses (pending) |
-| active power, 500 MHz (mW) | <= 0.8 | 0.252 | | | met (the sequencer's share not in it) |
-| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.109 / 0.110 | | | met |
-| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.533 | 0.489 | 0.587 | met |
-| calibrated offset sigma, model (mV) | <= 2 | | | | model not built (pending) |
-| model against transistors (mV) | <= 0.6 | | | | not built (pending) |
-| bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | 0 | 0 | met |
-| offset left after +15 mV in the short (mV) | <= 1 | 0.04 | 2.44 | 0.06 | ss misses (pending) |
-| wells at the end of PRESET vs VREST (mV) | <= 5 | 3.9 | 9.7 | 4.5 | ss misses (pending) |
-| wells' common mode at READY vs VREST (mV) | <= 20 | 61.9 | 10.6 | 25.7 | tt, ff miss (pending) |
-| input capacitance (fF) | <= 80 | 43.6 | 44.4 | 43.9 | met |
-| sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
-
-
+{ROWS}
 
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
-inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current);
-both were caught in the run named above (faults: 2 of 2).
+inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current).
+{FAULTS}
 
-## Set-up
+## 2. Bench times
+
+The table below gives each bench's simulated time and its time at one corner, from the same run
+(signoff's run logs, one thread a run, eight runs at once on eight cores).
+
+| bench | what it runs | simulated | corners | minutes a corner |
+|---|---|---|---|---|
+{TIMES}
+
+## 3. Set-up
 
     make sim CORNER=tt     # the whole slicer wakes, calibrates and slices PRBS7 at +-10 mV, 500 MHz
     make test              # the Tcl tests, the sequencer's bench and `signoff run` (what CI runs)
@@ -73,16 +64,18 @@ Verilog, Yosys with read_slang, OpenSTA (`sta`), tclsh with tcllib, and the IHP 
 
 Other targets: `make wake CORNER=ss` (PD falls, calibration runs, READY rises, two refreshes);
 `make seq-test`, `make seq-netlist`, `make seq-sta` (the sequencer); `make layout`, `make model`
-and `make offset-hist` are not built yet.
+and `make offset-hist` are not built yet. One bench at one corner:
+`signoff sim signoff/papcal.toml BENCH --corner tt`.
 
-## Layout of the project
+## 4. Layout of the project
 
 - `cells/`: one block a file, hand-written SPICE (`papcal.sp` is the level above the leaves);
   `cells/papcal_seq.sp` is generated from `rtl/papcal_seq.sv` by `syn/seq_netlist.tcl`.
 - `rtl/`, `syn/`, `tests/seq/`: the sequencer, its synthesis and its SystemVerilog bench.
 - `benches/`: one plain ngspice deck a row (and block benches `blk_*.sp`); `benches/servo.inc`
-  is the offset servo, bench equipment; `benches/cosim/` puts the synthesised sequencer in d_cosim.
+  is the offset servo, bench equipment; `benches/cosim/` puts the synthesised sequencer in d_cosim;
+  `*.inc` decks shared by two benches (wake and wake_neg, drift and drift_zero).
 - `scripts/`: Tcl measurement scripts, tested by `tests/tcl/` with cases in `tests/cases/`.
 - `signoff/`: `papcal.limits.toml` (locked copy), `papcal.toml`, `pending`.
-- `doc/review.md`: the design review's findings and their tests; `doc/design_review.rst`: the
-  second round's cases; `doc/notes/`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: the design reviews' findings and the test of each;
+  `doc/notes/`: each design failure met, with its cause and fix.

@@ -1,4 +1,4 @@
-# Tcl measurement scripts: tests
+# tests/tcl: tests of the Tcl measurement scripts
 
 `tclsh tests/all.tcl` runs every `tests/tcl/*.test` (tcltest, each file in its own tclsh) and
 ends with `N passed, N failed`; it exits 0 only when every test passed. A missing test file, a
@@ -6,6 +6,8 @@ Tcl error or a skipped test counts as failed.
 
 - `servo.test`: scripts/servo.tcl, the offset of a bench's servo record (design review R9).
 - `wake.test`: scripts/wake.tcl, the wake figure from a run folder of the wake bench.
+- `shift.test`: scripts/shift.tcl, the offset's change between two records (drift, R2's refreshes).
+- `common.tcl`: helpers the test files share (not a test file).
 
 ## Cases (tests/cases/)
 
@@ -43,6 +45,8 @@ between two fine steps, so the average of the last 64 cycles is the true offset 
 | wake_failed_meas/ | ngspice's failed-measure lines for t_ready2, an old value still printed | fails |
 | wake_bad_o3/ | servo_o3.dat clipped at +24 mV | fails (R9) |
 | wake_no_o2/ | servo_o2.dat missing | fails |
+| drift_ok/ | before 0.35 mV, after -0.55 mV | drift_mv 0.90 |
+| drift_clip/ | servo_after.dat clipped at -24 mV | fails (R9) |
 
 The tests also check servo.tcl's rules on records built in memory (exactly 88 rows pass, 87
 fail; exactly 8 reversals pass, 7 fail; 2 uV inside the rail passes, 0.5 uV fails) and
