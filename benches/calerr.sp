@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------------------------
 * Bench offset: +100 mV inside the input short (XM1 delvto), about 2.3 x the range at ss and ff.
 * Clock stops in the coarse phase: high 150.6-251.4 ns, low 300-400 ns.
-* Each stop starts 2.5 ns after the last rising edge's packet began; its wells move by leakage only.
+* Wells read 2.5 ns after the last rising edge before each stop and at its end: leakage only.
 .include benches/slicer.inc
 .param tclk=2n
 VCLKR CLKR 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})

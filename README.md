@@ -28,18 +28,48 @@ and slices at the typical corner; several rows are not met yet and stand in `sig
 
 ## 1. Results
 
+Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
+cc03c5d on 2026-12-24 (verdict SIGNOFF OPEN: every failure listed in `signoff/pending`), on the
+schematic; the core is not drawn yet, so nothing is extracted. tt = 1.2 V 27 C, ss = 1.08 V -20 C,
+ff = 1.32 V 85 C.
+
 The table below gives each row's figure at each corner. A figure that misses its limit is listed
 in `signoff/pending`.
 
-{RUN}
-
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-{ROWS}
+| delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 639 | 1191 | 451 | ss misses |
+| range, smaller direction (mV) | >= 15 | | 41.0 | 42.7 | met |
+| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | | no figure: seeds 16 and 28 do not settle | 6.29; 2.26 | ss goal pending |
+| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
+| drift over 100 us, clock stopped, one well near VLO (mV) | <= 1 | | | 1.92 | misses |
+| drift, no bench offset (mV) | <= 1 | | | 0.08 | met |
+| low well's distance below VLO before the drift (mV) | <= 10 | | | 53.0 | misses |
+| active power, 500 MHz (mW) | <= 0.8 | 0.252 | | | met, sequencer not in it |
+| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.109 / 0.110 | | | met |
+| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.533 | 0.489 | 0.587 | met |
+| input capacitance (fF) | <= 80 | 43.6 | 44.4 | 43.9 | met |
+| bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | 0 | 0 | met |
+| sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
+| offset left after +15 mV in the short (mV) | <= 1 | 0.029 | 2.53 | 0.067 | ss misses |
+| offset left after -15 mV in the short, after the wake (mV) | +-1 | 0.038 | 1.73 | -0.038 | ss misses |
+| READY after the wake, -15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
+| CAL_ERR after the wake, +15 / -15 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | 3.88 | 9.75 | 4.52 | ss misses |
+| wells' common mode at READY vs VREST (mV) | <= 20 | 65.5 | 10.7 | 18.5 | tt misses |
+| largest common mode over a wake and ten refreshes (mV) | <= 20 | 270.1 | | | misses |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.011 / 0.088 | | | met |
+| CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
+| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.46 / 0.20 | 0.24 / 0.18 | 0.60 / 0.26 | met |
+| calibrated offset sigma, model (mV) | <= 2 | | | | model not built |
+| model against transistors (mV) | <= 0.6 | | | | not built |
+| phase margin of the feedback amplifiers (deg) | >= 45 | | | | bench not built |
+| sequencer through the OpenROAD flow: violations, slack | 0, >= 0 | | | | not built |
 
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
 inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current).
-{FAULTS}
+Both were caught in the run named above (faults: 2 of 2). The whole of that run took 60 minutes
+on 8 cores.
 
 ## 2. Bench times
 
@@ -48,7 +78,19 @@ The table below gives each bench's simulated time and its time at one corner, fr
 
 | bench | what it runs | simulated | corners | minutes a corner |
 |---|---|---|---|---|
-{TIMES}
+| wake | wake, two refreshes, three servo windows | 1.75 us | tt ss ff | 15.1 / 11.7 / 14.4 |
+| wake_neg | wake, one servo window | 0.69 us | tt ss ff | 12.0 / 9.0 / 11.5 |
+| errors (and power at tt) | wake, 127 bits of PRBS7 | 0.76 us | tt ss ff | 12.1 / 10.3 / 12.2 |
+| refresh10 | wake and ten refreshes | 1.87 us | tt | 17.5 |
+| cal_pins, cal_pins_dc | wake, a refresh with pin signal, two servo windows | 1.10 us | tt | 18.2, 17.8 |
+| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 10.3 / 9.3 / 11.0 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 14.9, 15.2 |
+| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.3, 5.6 |
+| range | core and SR latch, three servo windows | 1.0 us | ss ff | 2.7 / 3.0 |
+| offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | about 1 a seed |
+| delay | clock gate, core and SR latch | 0.11 us | tt ss ff | 0.4 |
+| noise | .noise and .ac of the preamp | | tt ss ff | under 0.1 |
+| seq_bench | RTL and gates in Icarus | | | under 1 |
 
 ## 3. Set-up
 

@@ -1,9 +1,10 @@
 # pump: both wells fall in the fine gear
 
-**Seen.** refresh10 at tt (`signoff sim signoff/papcal.toml refresh10 --corner tt`, 2026-12-24):
-the wells' common mode against VREST at READY is -66 mV after the wake, then -105, -138, -166,
--190, -211, -229, -244, -256, -264 and -271 mV after the ten refreshes, while W1 - W2 stays
-127-152 mV. The same deck stopped at 720 ns with the wells saved (build/dbg/cm):
+**Seen.** refresh10 at tt (the CI run named in README.md): the wells' common mode against VREST at
+READY is -66 mV after the wake, then -104, -137, -165, -189, -210, -228, -242, -254, -264 and
+-270 mV after the ten refreshes, while W1 - W2 stays 127-152 mV. The same deck stopped at 720 ns
+with the wells saved (build/dbg/cm, run with chgtol=1e-13, which moves this common mode by about
+4 mV: bench-sim-time.md):
 
 | phase | W1 | W2 | common mode |
 |---|---|---|---|
