@@ -29,13 +29,20 @@ tcl-test:
 
 # everything CI runs: the Tcl measurement scripts' tests, the sequencer's bench, and sign-off
 # (SIGNOFF OPEN is the verdict while rows stay in signoff/pending; SIGNOFF FAIL fails the target)
-test: $(COSIM)
+test: $(COSIM) layout
 	tclsh tests/all.tcl
 	bash tests/seq/run.sh
+	signoff run signoff/papcal_core.toml
 	signoff run signoff/papcal.toml
 	@echo "== signoff/pending (not met yet, or not built yet)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
+# the drawn core: GDS into build/ (never committed), then the project's LU.b and M1.e/M2.e measure
+layout:
+	@mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/papcal_core.py -rd out=build/papcal_core.gds
+	$${PYTHON_EXE:-python3} layout/rules.py build/papcal_core.gds
+
 # not built yet: listed in signoff/pending
-layout model offset-hist:
+model offset-hist:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -1,6 +1,8 @@
-* blk_bias: papcal_bias alone: VREST error, VLO reference, current, PD current, settling
-* IBIAS: 10 uA from VDD into the pin, off in PD. Loads: VBN mirrors of the other blocks
-* (32 units of gate), VLOR followers of papcal_wellhold (44 units of gate).
+* ----------------------------------------------------------------------------------------------
+* blk_bias: papcal_bias alone
+* ----------------------------------------------------------------------------------------------
+* Loads: 32 VBN units of gate, 44 follower units on VLOR.
+* Settling: the last time each node is outside 1 % of its final value.
 .param tpd=200n
 vdd vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+30p} 0 600n 0 {600n+30p} {vdd})

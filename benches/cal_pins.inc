@@ -17,6 +17,8 @@ Xservo DOUT STEP G VOS servo
 .save v(VOS) v(READY) v(CAL) v(CAL_ERR) v(VHALF)
 .control
 alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 15m
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 1100n
 let vh = v(VHALF)[0]
 * the refresh's CAL inside the pin signal

@@ -15,6 +15,8 @@ VPIN VPIN 0 0
 .save v(READY) v(CAL_ERR) v(GEAR) v(xana.w1) v(xana.w2) v(VHALF)
 .control
 alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 100m
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 770n
 let vh = v(VHALF)[0]
 meas tran tr when v(ready)=$&vh rise=1

@@ -1,9 +1,8 @@
-* delay: CLK pin edge (the sequencer's clock gate included) to DOUT, 10 mV input, 10 fF load.
-* The latch clock path of papcal_seq on the kit's transistor cells (CLK -> sg13g2_lgcp_1 -> sg13g2_and2_1
-* -> CLKL, as cells/papcal_seq.sp has it, both enabled), then bias, core and SR latch as in papcal;
-* the wells are held at VREST (VDD - 0.2 V) and CAL is held low.
-* The input alternates +-10 mV each cycle, changing 1 ns before each edge, so DOUT toggles every
-* cycle; rises and falls are measured from 100 ns on (bias settled) and the largest is the figure.
+* ----------------------------------------------------------------------------------------------
+* delay: CLK pin to DOUT, 10 mV, 10 fF
+* ----------------------------------------------------------------------------------------------
+* Wells held at VREST, CAL low, CLKEN high. Input +-10 mV, changing 1 ns before each edge.
+* Edges measured from 100 ns on (bias settled); the largest of rise and fall is the figure.
 .param tclk=2n vin=10m
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -18,11 +17,14 @@ EP INPS 0 vol = 'vcm + v(VD)/2'
 EN INNS 0 vol = 'vcm - v(VD)/2'
 RSP INPS INP 200
 RSN INNS INN 200
-Xcg CLKG CLK VDD VDD VSS sg13g2_lgcp_1
-Xand CLKL CLKG VDD VDD VSS sg13g2_and2_1
+VCLKEN CLKEN 0 {vdd}
 Xbias VDD VSS IBIAS PD_A VBN VREST VLOR papcal_bias
-Xcore VDD VSS INP INN CAL CLKL VBN W1 W2 SP SN papcal_core
+Xcore VDD VSS INP INN CAL CLK CLKEN VBN W1 W2 SP SN CLKL papcal_core
 Xsr VDD VSS SP SN DOUT DOUTB papcal_srlatch
+* the pump's loads on CLKL, SP and SN
+CPK CLKL 0 5f
+CPS SP 0 2f
+CPN SN 0 2f
 CLP DOUT 0 10f
 CLN DOUTB 0 10f
 * vdd/2 as a node, for the control section's measures

@@ -16,6 +16,8 @@ Xservo DOUT STEP G VOS servo
 .save v(VOS) v(READY) v(xana.w1) v(xana.w2) v(xana.vlo)
 .control
 alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = $&voff
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 101u 0 50n
 * wells and VLO at the stop, and each well's change over it
 meas tran w1a find v(xana.w1) at=680n

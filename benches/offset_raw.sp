@@ -1,7 +1,8 @@
-* offset_raw: uncalibrated input offset of the slicer (core + SR latch), wells at VREST.
-* Clock 500 MHz on CLKL, 200 ohm sources at vcm, 10 fF on DOUT/DOUTB. The servo (benches/servo.inc)
-* finds the offset: 24 coarse cycles of 1 mV, then 236 of 0.1 mV (a seed beyond 24 mV, or one whose
-* servo creeps, still settles: 136 were too few for seed 28 at ss); scripts/servo.tcl averages its last 64.
+* ----------------------------------------------------------------------------------------------
+* offset_raw: uncalibrated offset, wells at VREST
+* ----------------------------------------------------------------------------------------------
+* Servo: 24 coarse cycles of 1 mV, then 236 of 0.1 mV; scripts/servo.tcl averages the last 64.
+* Seed 28 at ss needed more than 136 fine cycles to settle.
 .include benches/servo.inc
 .param tclk=2n ncoarse=24 nfine=236
 .param tend={(ncoarse+nfine+2)*tclk}
@@ -14,7 +15,8 @@ XMB VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u
 VW1 W1 0 {vdd-0.2}
 VW2 W2 0 {vdd-0.2}
 VCAL CAL 0 0
-VCLK CLKL 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
+VCLK CLK 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
+VCLKEN CLKEN 0 {vdd}
 * servo and the lane's 200 ohm sources
 VSTEP STEP 0 pwl(0 1m {ncoarse*tclk+0.2n} 1m {ncoarse*tclk+0.3n} 0.1m)
 Xstrobe G servo_strobe
@@ -23,7 +25,7 @@ EP INPS 0 vol = 'vcm + v(VOS)/2'
 EN INNS 0 vol = 'vcm - v(VOS)/2'
 RSP INPS INP 200
 RSN INNS INN 200
-Xcore VDD VSS INP INN CAL CLKL VBN W1 W2 SP SN papcal_core
+Xcore VDD VSS INP INN CAL CLK CLKEN VBN W1 W2 SP SN CLKL papcal_core
 Xsr VDD VSS SP SN DOUT DOUTB papcal_srlatch
 CLP DOUT 0 10f
 CLN DOUTB 0 10f

@@ -1,12 +1,13 @@
-* pd: power-down current of the analog blocks (finding R5 of the design review).
-* papcal's analog blocks (papcal_analog) on their own supply VDDA, and the synthesised sequencer
-* (d_cosim, benches/cosim/papcal_seq.inc) on VDD (benches/pd_circuit.inc). The slicer wakes from
-* 10 ns and is in calibration when PD rises at 300 ns; the lane turns IBIAS off with PD.
-* Here CLK stops (low) at 280 ns, before PD rises: PD must assert PD_A with no clock.
-* Figures: ipd_ua (average VDDA current 400-500 ns), pd_a_v (PD_A at 450 ns, volts).
+* ----------------------------------------------------------------------------------------------
+* pd: power-down current, CLK stopped first
+* ----------------------------------------------------------------------------------------------
+* CLK stops low at 280 ns, before PD rises at 300 ns: PD must assert PD_A with no clock.
+* ipd_ua: VDDA current, 400-500 ns.
 .param tstop=280.4n
 .include benches/pd_circuit.inc
 .control
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 500n
 meas tran ia avg i(vdda) from=400n to=500n
 meas tran pd_a_v find v(pd_a) at=450n

@@ -1,4 +1,10 @@
-* pd_circuit.inc: the circuit of the pd benches (pd.sp: CLK stops before PD; pd_run.sp: CLK runs).
+* ----------------------------------------------------------------------------------------------
+* pd_circuit.inc: circuit of the two pd benches
+* ----------------------------------------------------------------------------------------------
+* Analog blocks on VDDA, the d_cosim sequencer on VDD.
+* The slicer wakes from 10 ns and is calibrating when PD rises at 300 ns.
+* Whole-circuit time: reltol 1e-3 over the project's 1e-4 (doc/notes/bench-sim-time.md).
+.option reltol=1e-3
 .include cells/papcal.sp
 .include benches/cosim/papcal_seq.inc
 .param tclk=2n
@@ -14,8 +20,8 @@ IB VDDA IBIAS pwl(0 10u 300n 10u 300.1n 0)
 VCM VCMX 0 {vcm}
 RSP VCMX INP 200
 RSN VCMX INN 200
-Xana VDDA VSS INP INN IBIAS DOUT DOUTB PD_A CLKL PRESET CAL GEAR papcal_analog
-Xseq CLK PD RST_N CAL_REQ DOUT PD_A CLKL PRESET CAL GEAR READY CAL_ERR VDD VSS papcal_seq_dig
+Xana VDDA VSS INP INN CLK IBIAS DOUT DOUTB PD_A CLKEN PRESET CAL GEAR papcal_analog
+Xseq CLK PD RST_N CAL_REQ DOUT PD_A CLKEN PRESET CAL GEAR READY CAL_ERR VDD VSS papcal_seq_dig
 CLP DOUT 0 10f
 CLN DOUTB 0 10f
 .save i(VDDA) v(PD_A)

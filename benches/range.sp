@@ -1,9 +1,9 @@
-* range: correction range of the wells, the smaller of the two directions.
-* Core + SR latch with the wells forced: at rest (both VDD - 0.2 V), then W1 = VDD and W2 = VDD - 0.4 V
-* (the loop's limits: VDD and the VLO clamp's nominal), then the reverse. The servo measures the
-* offset in each state (64 coarse cycles of 1 mV, then 100 of 0.1 mV; the third window starts from
-* the second's offset, -40 mV or so, so it has 100 coarse cycles); range = min(|o_up - o_rest|,
-* |o_rest - o_dn|), printed by scripts/range.tcl.
+* ----------------------------------------------------------------------------------------------
+* range: correction range, smaller direction
+* ----------------------------------------------------------------------------------------------
+* Windows: wells at rest; W1 = VDD, W2 = VDD - 0.4 V; the reverse.
+* Servo: 64 coarse cycles of 1 mV, then 100 of 0.1 mV; the third window has 100 coarse cycles
+* because it starts from the second's offset, about -40 mV.
 .include benches/servo.inc
 .param tclk=2n nc=64 nf=100
 .param tw={(nc+nf)*tclk}
@@ -16,7 +16,8 @@ Xbias VDD VSS IBIAS PD_A VBN VREST VLOR papcal_bias
 VW1 W1 0 pwl(0 {vdd-0.2} {tw} {vdd-0.2} {tw+10n} {vdd} {2*tw} {vdd} {2*tw+10n} {vdd-0.4})
 VW2 W2 0 pwl(0 {vdd-0.2} {tw} {vdd-0.2} {tw+10n} {vdd-0.4} {2*tw} {vdd-0.4} {2*tw+10n} {vdd})
 VCAL CAL 0 0
-VCLK CLKL 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
+VCLK CLK 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
+VCLKEN CLKEN 0 {vdd}
 * the servo: coarse at the start of each window, fine after it
 VSTEP STEP 0 pwl(0 1m {nc*tclk} 1m {nc*tclk+0.1n} 0.1m
 + {tw} 0.1m {tw+0.1n} 1m {tw+nc*tclk} 1m {tw+nc*tclk+0.1n} 0.1m
@@ -27,7 +28,7 @@ EP INPS 0 vol = 'vcm + v(VOS)/2'
 EN INNS 0 vol = 'vcm - v(VOS)/2'
 RSP INPS INP 200
 RSN INNS INN 200
-Xcore VDD VSS INP INN CAL CLKL VBN W1 W2 SP SN papcal_core
+Xcore VDD VSS INP INN CAL CLK CLKEN VBN W1 W2 SP SN CLKL papcal_core
 Xsr VDD VSS SP SN DOUT DOUTB papcal_srlatch
 CLP DOUT 0 10f
 CLN DOUTB 0 10f

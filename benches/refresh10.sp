@@ -3,8 +3,6 @@
 * ----------------------------------------------------------------------------------------------
 * Bench offset: +15 mV inside the input short (XM1 delvto), as the wake bench.
 * Refresh requests every 144 ns from 430 ns, each 8 ns after the last READY.
-* Whole-circuit time: reltol 1e-3 over the project's 1e-4 (doc/notes/bench-sim-time.md).
-.option reltol=1e-3
 .include benches/slicer.inc
 .param tclk=2n
 VCLK CLK 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
@@ -14,6 +12,8 @@ VPIN VPIN 0 0
 .save v(READY) v(CAL_ERR) v(xana.w1) v(xana.w2) v(xana.vrest) v(VHALF)
 .control
 alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 15m
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 1870n
 let vh = v(VHALF)[0]
 let cm = (v(xana.w1) + v(xana.w2))/2 - v(xana.vrest)

@@ -1,18 +1,9 @@
-papcal_seq on the kit's transistor cells: wake, idle, power-down
-* The synthesised sequencer (cells/papcal_seq.sp) at transistor level.  CLK 500 MHz, 30 ps
-* edges, rising at 1 ns + k*2 ns; DEC toggles 0.4 ns after every rise (a converging loop);
-* RST_N released at 3 ns, PD falls at 10 ns (the wake's edge 1 is the rise at 11 ns) and
-* rises again at 500 ns.  Refresh, CAL_REQ and CAL_ERR cases are in the gate-level bench
-* (tests/seq), which runs the same netlist with the Liberty's delays.
-* Figures:
-*   t_ready_ns  PD fall to READY rise (202 cycles: about 404 ns)
-*   t_pda_ns    PD fall to PD_A fall (edge 2 or 3: 3 or 5 ns here);  t_pd_ns  PD rise to PD_A rise
-*   t_preset_ns PRESET high (40 cycles, 80 ns);  t_coarse_ns  GEAR high (112 cycles, 224 ns)
-*   p_idle_uw   supply power while READY (430-490 ns), CLKL driving its 20 fF load
-*   p_wake_uw   supply power during the coarse phase (for reference)
-*   ierr        0 when PD_A to READY is 200 cycles, PRESET and GEAR hold their counts, PD_A
-*               asserts within 1.5 ns, CLKL starts on the edge after PD_A falls, is low
-*               while PD_A and lost no pulse up to PD, and CAL_ERR stayed low
+* ----------------------------------------------------------------------------------------------
+* seq_gates: papcal_seq on the kit's transistor cells
+* ----------------------------------------------------------------------------------------------
+* Wake, idle, power-down; not a sign-off bench (about 15 minutes at tt).
+* CLKL here is CLK AND CLKEN in a behavioural gate, as the latch block makes it.
+* ierr: 0 when the timeline, PD_A and the CLKL pulse count are as the RTL bench has them.
 
 .csparam vsup = {vdd}
 Vdd vdd 0 {vdd}
@@ -22,10 +13,11 @@ Vrst RST_N 0 PWL(0 0 3n 0 3.03n {vdd})
 Vpd PD 0 PWL(0 {vdd} 9.985n {vdd} 10.015n 0 499.985n 0 500.015n {vdd})
 Vreq CAL_REQ 0 0
 
-Xs CLK PD RST_N CAL_REQ DEC PD_A CLKL PRESET CAL GEAR READY CAL_ERR vdd 0 papcal_seq
+Xs CLK PD RST_N CAL_REQ DEC PD_A CLKEN PRESET CAL GEAR READY CAL_ERR vdd 0 papcal_seq
 
-* loads: CLKL drives the StrongARM's clock devices (estimate), the rest a few gates each
-CclkL CLKL 0 20f
+* loads: CLKEN drives the latch's clock gate, the rest a few gates each
+Cclken CLKEN 0 3f
+BCLKL CLKL 0 V = (v(CLK) > {vdd/2} && v(CLKEN) > {vdd/2}) ? {vdd} : 0
 Cpda PD_A 0 5f
 Cpre PRESET 0 5f
 Ccal CAL 0 5f

@@ -1,9 +1,7 @@
-* Offset servo: bench equipment, not product (plan, "How offsets are measured").
-* An ideal sampled integrator: at each strobe G (a 190 ps-area pulse once a clock cycle, after DOUT
-* has settled and before the next edge) it moves VOS by STEP volts against the decision DOUT
-* (DOUT = 1 -> down), and stops at +-rail. STEP is a bench waveform: 1 mV a cycle (coarse), then
-* 0.1 mV (fine), 0 to hold. The slicer sees VOS as its differential input, so VOS settles where DOUT
-* is 1 half the time.
+* ----------------------------------------------------------------------------------------------
+* servo.inc: offset servo, bench equipment
+* ----------------------------------------------------------------------------------------------
+* At each strobe G it moves VOS by STEP against DOUT, and stops at +-rail.
 .subckt servo DOUT STEP G VOS rail=48m
 Cint VOS 0 1
 Rint VOS 0 1e15

@@ -3,20 +3,22 @@
 * ----------------------------------------------------------------------------------------------
 * Nodes the including deck drives: CLK, CAL_REQ, VOS (servo), VPIN (signal on the pins).
 * RST_N rises at 5 ns, PD falls at 10 ns; the wells start at VDD, as PD leaves them.
+* Whole-circuit time: reltol 1e-3 over the project's 1e-4 (doc/notes/bench-sim-time.md).
+.option reltol=1e-3
 .include cells/papcal.sp
 .include benches/cosim/papcal_seq.inc
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VPD PD 0 pwl(0 {vdd} 10n {vdd} 10.03n 0)
 VRST RST_N 0 pwl(0 0 5n 0 5.03n {vdd})
-IB VDD IBIAS 10u
+IB VDD IBIAS pwl(0 0 10n 0 10.03n 10u)
 * lane's sources: 200 ohm each side at vcm
 EP INPS 0 vol = 'vcm + (v(VOS) + v(VPIN))/2'
 EN INNS 0 vol = 'vcm - (v(VOS) + v(VPIN))/2'
 RSP INPS INP 200
 RSN INNS INN 200
-Xana VDD VSS INP INN IBIAS DOUT DOUTB PD_A CLKL PRESET CAL GEAR papcal_analog
-Xseq CLK PD RST_N CAL_REQ DOUT PD_A CLKL PRESET CAL GEAR READY CAL_ERR VDD VSS papcal_seq_dig
+Xana VDD VSS INP INN CLK IBIAS DOUT DOUTB PD_A CLKEN PRESET CAL GEAR papcal_analog
+Xseq CLK PD RST_N CAL_REQ DOUT PD_A CLKEN PRESET CAL GEAR READY CAL_ERR VDD VSS papcal_seq_dig
 CLP DOUT 0 10f
 CLN DOUTB 0 10f
 VHALF VHALF 0 {vdd/2}

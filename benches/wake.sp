@@ -3,8 +3,6 @@
 * ----------------------------------------------------------------------------------------------
 * Bench offset: +15 mV inside the input short (XM1 delvto, by alter).
 * Servo windows, 128 cycles: o1 430-686 ns, o2 960-1216 ns, o3 1490-1746 ns (final).
-* Whole-circuit time: reltol 1e-3 over the project's 1e-4 (doc/notes/bench-sim-time.md).
-.option reltol=1e-3
 .include benches/slicer.inc
 .include benches/servo.inc
 .param tclk=2n
@@ -20,6 +18,8 @@ Xservo DOUT STEP G VOS servo
 .save v(VOS) v(READY) v(PRESET) v(CAL_ERR) v(xana.w1) v(xana.w2) v(xana.vrest) v(VHALF)
 .control
 alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 15m
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 1750n
 let vh = v(VHALF)[0]
 meas tran tr1 when v(ready)=$&vh rise=1

@@ -2,19 +2,11 @@
 * wake_neg.sp: wake with a -15 mV bench offset
 * ----------------------------------------------------------------------------------------------
 * Bench offset: -15 mV inside the input short (XM1 delvto, by alter).
-* Servo window, 128 cycles: o1 430-686 ns, the offset left after the wake.
-.include benches/slicer.inc
-.include benches/servo.inc
-.param tclk=2n
-VCLK CLK 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
-VREQ CAL_REQ 0 0
-VPIN VPIN 0 0
-VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0)
-Xstrobe G servo_strobe
-Xservo DOUT STEP G VOS servo
-.save v(VOS) v(READY) v(CAL_ERR) v(VHALF)
+.include benches/wake_servo.inc
 .control
 alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = -15m
+* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
+set xtrtol=7
 tran 2n 690n
 let vh = v(VHALF)[0]
 meas tran tr1 when v(ready)=$&vh rise=1

@@ -1,33 +1,13 @@
-* papcal_bias: bias of the papcal slicer (IHP SG13G2, sg13_lv MOS)
-*
-* IBIAS (10 uA into the pin) -> cascode diode MC0 -> unit diode MD0 = VBN.
-*   Unit diode for every VBN mirror: sg13_lv_nmos w=2u l=1u, 10 uA a unit
-*   (preamp tail, pump tail and the ladder sink copy this size).
-*   VC = VBN + Vgs(MC0) biases the ladder sink's cascode, so the ladder's two unit
-*   sinks see Vds = VBN like MD0 (a bare unit at Vds = VDD-0.4 gave +7..+16 %).
-* Ladder, 25 uA: VDD -[16 RU]- VREST -[16 RU]- A -[cascode]- 2 unit sinks (20 uA)
-*                                                A -[MR]- VLOR -[MSR, ~5 uA]- VSS
-*   RU = 500 ohm, so 16 RU x 25 uA = 0.2 V: VREST = VDD - 0.2 V, A = VDD - 0.4 V.
-*   The 5 uA in MR is the only inexact part of the 25 uA (MSR works at Vds = VLOR,
-*   0.2..0.55 V): +-10 % of it moves VREST by +-2 %, +-4 mV.
-* VLOR = A - Vsg(MR): MR is the follower unit, sg13_lv_pmos w=5u l=0.2u with its
-*   n-well on its source, at 5 uA (1 uA/um). A PMOS follower of N such units at
-*   N x 5 uA, well on source, sits with its source at A = VDD - 0.4 V. papcal_wellhold
-*   uses it twice: the VLO clamp (4 units, 20 uA) and the PRESET follower
-*   (40 units, 200 uA, with 2 RU of source degeneration and 2 RU to VDD, so its
-*   output sits at A + 0.2 V = VREST).
-* RU, one ladder unit: rppd w=2u l=3.6u, 500 ohm (+170 ppm/K). VREST - VDD is
-*   IBIAS x R: exact when the lane's IBIAS is a bandgap voltage over rppd; with a
-*   fixed IBIAS it moves with rppd's sheet, +-9 % over the corners (+-18 mV).
-*   (A rsil+rppd mix meets +-7 mV at tt/ss/ff only through the kit's pairing of
-*   process and temperature, and is 29 mV off at tt 85 C: not used.)
-* PD_A high: IBIAS cut off, VBN grounded, so every mirror of VBN is off; the ladder is
-*   cut at the top; VLOR tied to VSS (the followers' drains are switched off in
-*   papcal_wellhold); no DC path remains.
-* Current: IBIAS 10 + ladder 25 = 35 uA.
+* ----------------------------------------------------------------------------------------------
+* papcal_bias: VBN, the VREST ladder and the clamp reference
+* ----------------------------------------------------------------------------------------------
+* Unit mirror: sg13_lv_nmos w=2u l=1u at 10 uA.
+* Ladder unit RU: rppd w=2u l=3.6u, 500 ohm. 16 RU x 25 uA = 0.2 V, so VREST = VDD - 0.2 V and
+* A = VDD - 0.4 V. With a fixed IBIAS, VREST moves with rppd's sheet, +-9 % over the corners.
+* VLOR = A - Vsg(MR); MR is the follower unit of papcal_wellhold (w=5u l=0.2u, well on source).
+* Power-down: every node has a DC path (IBIAS pin, VBN, VC, A, VLOR to VSS), none carries current.
 
 .subckt papcal_bias_ru 1 2 VSS
-* one ladder unit, 500 ohm (see papcal_bias)
 XRP 1 2 VSS rppd w=2u l=3.6u
 .ends papcal_bias_ru
 
@@ -37,11 +17,21 @@ XIP pdb PD_A VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIN pdb PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * IBIAS pass switch (PMOS: the pin sits near VC, 0.8-0.9 V), open in PD
 XSWI IBIAS PD_A VC VDD sg13_lv_pmos w=2u l=0.13u
+* PD ties: pin, VC, VBN
+XPDI IBIAS PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPDC VC PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPDN VBN PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * cascode diode (same size as the ladder cascode per 10 uA) and the unit diode
 XMC0 VC VC VBN VSS sg13_lv_nmos w=10u l=0.5u
 XMD0 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u
-* VBN grounded in PD
-XPDN VBN PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* VBN start-up boost: after PD_A falls, MBS charges VBN's gate load until the sense unit XS1
+* carries more than the weak pull-up XS2 (VBN about 80 mV under its final value).
+XS1 k VBN VSS VSS sg13_lv_nmos w=2u l=1u
+XS2 k VSS VDD VDD sg13_lv_pmos w=0.3u l=8u          ; weak pull-up: the only current the boost adds
+XS3P kb k VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XS3N kb k VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMBS bs kb VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMBE VBN PD_A bs VDD sg13_lv_pmos w=1u l=0.13u
 * top switch: cuts the ladder in PD (about 40 ohm on, 0.25 % of the upper half)
 XSWT top PD_A VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 * ladder, upper half: 16 RU, VDD -> VREST
@@ -86,6 +76,7 @@ XMS2 y VBN VSS VSS sg13_lv_nmos w=2u l=1u
 * replica follower unit MR, 5 uA; its sink MSR (half a unit) need not be exact
 XMR A VLOR VLOR A sg13_lv_pmos w=5u l=0.2u
 XMSR VLOR VBN VSS VSS sg13_lv_nmos w=1u l=1u
-* PD tie: VLOR to VSS
+* PD ties: VLOR and the ladder's foot to VSS
 XPDL VLOR PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPDA A PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends papcal_bias

@@ -1,12 +1,7 @@
-* papcal_preamp: input switches, CAL join and the NMOS pair with diode PMOS loads in their own n-wells.
-*
-* INP, INN   pins from the lane (200 ohm sources, common mode vcm = 0.75 V)
-* CAL        high during calibration: series switches open, gates joined at the pins' common mode
-* VBN        bias from papcal_bias (10 uA diode, sg13_lv_nmos w=2u l=1u); 0 V in power-down
-* OUTP, OUTN preamp outputs (OUTN falls when INP rises); into the StrongARM
-* W1, W2     n-wells of the loads MP1 (on OUTN) and MP2 (on OUTP), held on cap_cmim in papcal_wellhold
-*
-* Offset convention: raising W1 raises |Vth| of MP1, OUTN falls, the slicer leans to DOUT = 1.
+* ----------------------------------------------------------------------------------------------
+* papcal_preamp: input switches, NMOS pair, loads in own wells
+* ----------------------------------------------------------------------------------------------
+* Raising W1 raises |Vth| of MP1: OUTN falls and the slicer leans to DOUT = 1.
 .subckt papcal_preamp VDD VSS INP INN CAL VBN OUTP OUTN W1 W2
 
 * CAL complement for the transmission gates

@@ -1,239 +1,240 @@
-* papcal_pump: the two wells' charge pumps (IHP SG13G2, sg13_lv MOS)
-*
-* One charge packet a CLKL rising edge while CAL is high, in the latch's evaluation
-* phase; no edge, no charge (R6):
-*   d1 = CLKL through an inverter chain (after DOUT is valid: 0.3 ns ff .. 0.6 ns ss).
-*   X  = a node precharged to VDD while d1 is low and discharged from the rise of d1 by
-*        ITM (VBN units) into CT (cap_cmim) + wiring; the packet ends when X crosses the
-*        detector's threshold. Meant as width = C x V / I; measured, the width still
-*        follows the gates' speed (see doc/notes pump-packet-timing).
-*   P  = en & d1 & xb (en = CAL & !PD_A): CLKL stopped high keeps X low, stopped low
-*        keeps d1 low, CAL low keeps en low: no packet in any of these.
-* Polarity: DOUT = 1 -> W1 down, W2 up; DOUT = 0 -> W1 up, W2 down.
-* Four pump paths, one source each, the up side a mirror of the down side:
-*   U1 (MU1 from VDD) -> W1 up,  Z1 (tail TD1) <- W1 down,
-*   U2 (MU2 from VDD) -> W2 up,  Z2 (tail TD2) <- W2 down.
-*   The fine-level sources run whenever PD_A is low, the coarse ones through CAL with
-*   GEAR; between packets each path's node dumps into its well's guard node Gi, a
-*   unity-gain copy of Wi (two-stage follower, gate input on Wi: no DC load on the well). So U and Z rest at their well's own voltage: a packet moves no charge
-*   between the well and the nodes' capacitance (which made up packets 60-90 % weaker
-*   than down and fine steps depend on the well's distance from VREST), and with the pump
-*   off the well switches see Vds = the guard's offset only (off-leakage, R7).
-*   Break before make at both edges, same for up and down: the dump switches open on
-*   dA/dB = NAND(eA, nA) (eA = NAND(P, DOUT)) before a well switch closes on nA/nB =
-*   NAND(P2, DOUT/DOUTB), P2 = P two inverters later, and close after it has opened.
-*   During a packet the two paths not fired feed each other (cross links), so no guard
-*   carries a packet's current.
-* Down tails TDi: 1 sub-unit (PD_A low) + 7 (enc = CAL & GEAR), sub-unit sg13_lv_nmos w=1u l=1u on VBN
-*   (~5 uA); cascode MCi with gate GLO = VLO - Vsg (replica MRL at VLO, same density):
-*   MCi starves as a well reaches VLO, so no well is pumped below VLO.
-* Up sources MUi = 2.2 x the mirror diode MPD, which carries side B of the common-mode pair.
-* Common-mode loop (R4): NMOS pair, side A gates W1 and W2 (gates only), side B two gates
-*   on VREST; tail TC = a copy of TDi (8 or 1 sub-units). I_up = 2.2 I_B = I_down when
-*   (W1+W2)/2 = VREST; a common mode above VREST takes current from side B and weakens
-*   both up sources.
-* Coarse packet: 40 uA for the packet's width (target 0.33 ns, 13 fC, 2.75 mV on 4.8 pF);
-*   fine: 1 sub-unit, 1/8 of it.
-* CAL low, PD_A low (holding): no packet (P low, all well switches open); the fine-level
-*   sources, the common-mode loop's fine tail and the guards keep running, U and Z sit on
-*   Gi = Wi, so an open well switch sees Vds ~ the guard's offset. Current while holding
-*   ~75 uA (guards 2 x 25, sources 2 x 5 through the tails, CM tail 5, replica 5).
-* PD_A high: every current off (MU gates to VDD, tails' and guards' switches open, MO
-*   gates to VDD); the wells are tied to VDD in papcal_wellhold.
+* ----------------------------------------------------------------------------------------------
+* papcal_pump: decision-timed charge pumps of the two wells
+* ----------------------------------------------------------------------------------------------
 
-.subckt papcal_pump VDD VSS DOUT DOUTB CLKL CAL GEAR PD_A VBN VREST W1 W2 VLO
-* ---- enables: en = CAL & !PD_A, enc = en & GEAR
-XI0P pdb PD_A VDD VDD sg13_lv_pmos w=1u l=0.13u
-XI0N pdb PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XE1P nen CAL VDD VDD sg13_lv_pmos w=1u l=0.13u
-XE2P nen pdb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XE1N nen CAL ne1 VSS sg13_lv_nmos w=1u l=0.13u
-XE2N ne1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XE3P en nen VDD VDD sg13_lv_pmos w=1u l=0.13u
-XE3N en nen VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XG1P nenc en VDD VDD sg13_lv_pmos w=1u l=0.13u
-XG2P nenc GEAR VDD VDD sg13_lv_pmos w=1u l=0.13u
-XG1N nenc en ng1 VSS sg13_lv_nmos w=1u l=0.13u
-XG2N ng1 GEAR VSS VSS sg13_lv_nmos w=1u l=0.13u
-XG3P enc nenc VDD VDD sg13_lv_pmos w=1u l=0.13u
-XG3N enc nenc VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* ---- start delay: CLKL -> d1, 2 slow inverters (l=0.3u) and two fast: the well switch
-* closes ~5 gates after d1 (P, Pb, P2, nA), after DOUT is valid (0.3 ff .. 0.6 ns ss);
-* 4 slow inverters put the packet's end after the CLKL fall at ss
-XD1P c1 CLKL VDD VDD sg13_lv_pmos w=0.5u l=0.3u
-XD1N c1 CLKL VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-XD2P c2 c1 VDD VDD sg13_lv_pmos w=0.5u l=0.3u
-XD2N c2 c1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u
-XD7P d1n c2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XD7N d1n c2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XD8P d1 d1n VDD VDD sg13_lv_pmos w=1u l=0.13u
-XD8N d1 d1n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* ---- width timer: X precharged while d1 low, discharged by ITM (8 units, 80 uA) from d1
-* rise; 4 units gave coarse steps of 4.4-4.8 mV, 7 gave 3.2-3.3 mV at tt/ss/ff
-XXP X d1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XXN X d1 xs VSS sg13_lv_nmos w=1u l=0.13u
-* keeper: parks xs at VDD while d1 is low, so X ramps from VDD at the rise of d1 instead
-* of first sharing its charge with xs (which sat at VSS: ~40 % of the swing at once)
-XXK xs d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XITM xs VBN xe VSS sg13_lv_nmos w=2u l=1u m=8
-XITE xe en VSS VSS sg13_lv_nmos w=4u l=0.13u
-XCT X VSS cap_cmim w=2.3u l=2.3u
-* detector: trip near VDD/2
-XT1P xn X VDD VDD sg13_lv_pmos w=1u l=0.13u
-XT1N xn X VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XT2P xb xn VDD VDD sg13_lv_pmos w=1u l=0.13u
-XT2N xb xn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* ---- P = en & d1 & xb
-XP1P np en VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP2P np d1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP3P np xb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP1N np en np1 VSS sg13_lv_nmos w=1.5u l=0.13u
-XP2N np1 d1 np2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XP3N np2 xb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XP4P P np VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP4N P np VSS VSS sg13_lv_nmos w=1u l=0.13u
-* ---- break before make at both edges
-XQ1P Pb P VDD VDD sg13_lv_pmos w=1u l=0.13u
-XQ1N Pb P VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XQ2P P2 Pb VDD VDD sg13_lv_pmos w=2u l=0.13u
-XQ2N P2 Pb VSS VSS sg13_lv_nmos w=1u l=0.13u
-* early (dump-opening) signals eA = !(P & DOUT), eB = !(P & DOUTB)
-XEA1P eA P VDD VDD sg13_lv_pmos w=1u l=0.13u
-XEA2P eA DOUT VDD VDD sg13_lv_pmos w=1u l=0.13u
-XEA1N eA P ea1 VSS sg13_lv_nmos w=1u l=0.13u
-XEA2N ea1 DOUT VSS VSS sg13_lv_nmos w=1u l=0.13u
-XEB1P eB P VDD VDD sg13_lv_pmos w=1u l=0.13u
-XEB2P eB DOUTB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XEB1N eB P eb1 VSS sg13_lv_nmos w=1u l=0.13u
-XEB2N eb1 DOUTB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* well-switch gates nA = !(P2 & DOUT), nB = !(P2 & DOUTB) (low = closed)
-XA1P nA P2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XA2P nA DOUT VDD VDD sg13_lv_pmos w=1u l=0.13u
-XA1N nA P2 na1 VSS sg13_lv_nmos w=1u l=0.13u
-XA2N na1 DOUT VSS VSS sg13_lv_nmos w=1u l=0.13u
-XB1P nB P2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XB2P nB DOUTB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XB1N nB P2 nb1 VSS sg13_lv_nmos w=1u l=0.13u
-XB2N nb1 DOUTB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* dump-switch gates dA = !(eA & nA), dB = !(eB & nB) (high = open): break before make at
-* both edges, the same for up and down: the dump opens on eA before the well switch
-* closes on nA, and closes only after the well switch has opened
-XDA1P dA eA VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDA2P dA nA VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDA1N dA eA da1 VSS sg13_lv_nmos w=2u l=0.13u
-XDA2N da1 nA VSS VSS sg13_lv_nmos w=2u l=0.13u
-XDB1P dB eB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDB2P dB nB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDB1N dB eB db1 VSS sg13_lv_nmos w=2u l=0.13u
-XDB2N db1 nB VSS VSS sg13_lv_nmos w=2u l=0.13u
-* complements for the kick dummies
-XDAI dAb dA VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDAJ dAb dA VSS VSS sg13_lv_nmos w=1u l=0.13u
-XDBI dBb dB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XDBJ dBb dB VSS VSS sg13_lv_nmos w=1u l=0.13u
-* ---- guards G1, G2: two-stage followers of W1, W2 (gate input on the well)
-* stage 1: 5T OTA, NMOS pair w=4u l=4u (sigma ~1.4 mV), PMOS mirror w=32u l=1u, tail one
-*   sub-unit (~5 uA); the well drives the output-side gate (XGB), Gi the diode side.
-*   XGA is 3.85u wide against XGB's 4u: trims the systematic offset (-3 mV, the pair's
-*   and the mirror's unequal Vds) to within +-0.25 mV at tt/ss/ff (guard_op).
-* stage 2: PMOS common source MOi (gate o_i) from VDD into Gi, sink 4 sub-units (20 uA)
-*   on VBN; Miller cap CCi 0.5 pF from Gi to o_i. A plain 5T follower (output = the pair's
-*   drain) had to unbalance its pair by the load current: 10-20 mV off its well.
-XGA1 gr1 G1 gt1 VSS sg13_lv_nmos w=3.85u l=4u
-XGB1 o1 W1 gt1 VSS sg13_lv_nmos w=4u l=4u
-XGM1 gr1 gr1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGD1 o1 gr1 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGT1 gt1 VBN gs1 VSS sg13_lv_nmos w=1u l=1u
-XGS1 gs1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMO1 G1 o1 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
-XGK1 G1 VBN gk1 VSS sg13_lv_nmos w=1u l=1u m=4
-XGL1 gk1 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
-XCC1 G1 o1 cap_cmim w=18.3u l=18.3u
-XGA2 gr2 G2 gt2 VSS sg13_lv_nmos w=3.85u l=4u
-XGB2 o2 W2 gt2 VSS sg13_lv_nmos w=4u l=4u
-XGM2 gr2 gr2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGD2 o2 gr2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-XGT2 gt2 VBN gs2 VSS sg13_lv_nmos w=1u l=1u
-XGS2 gs2 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMO2 G2 o2 VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
-XGK2 G2 VBN gk2 VSS sg13_lv_nmos w=1u l=1u m=4
-XGL2 gk2 pdb VSS VSS sg13_lv_nmos w=2u l=0.13u
-XCC2 G2 o2 cap_cmim w=18.3u l=18.3u
-* MO off in PD (o_i to VDD)
-XGP1 o1 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XGP2 o2 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* guard decoupling, 1 pF each to VDD (as the wells): holds Gi against the dump
-* switches' kicks
-XCG1 G1 VDD cap_cmim w=26u l=26u
-XCG2 G2 VDD cap_cmim w=26u l=26u
-* ---- down tails TD1, TD2: 1 sub-unit (PD_A low) + 7 (enc), separate instances a well
-XTDA1 td1 VBN tda1 VSS sg13_lv_nmos w=1u l=1u
-XTDB1 td1 VBN tdb1 VSS sg13_lv_nmos w=1u l=1u m=7
-XTSA1 tda1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTSB1 tdb1 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
-XTDA2 td2 VBN tda2 VSS sg13_lv_nmos w=1u l=1u
-XTDB2 td2 VBN tdb2 VSS sg13_lv_nmos w=1u l=1u m=7
-XTSA2 tda2 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTSB2 tdb2 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
-* cascodes: w=4u (10 uA/um at 40 uA), well on the source Zi
-XMC1 td1 GLO Z1 Z1 sg13_lv_pmos w=4u l=0.13u
-XMC2 td2 GLO Z2 Z2 sg13_lv_pmos w=4u l=0.13u
-* replica MRL on VLO at the same density: 5 uA (one sub-unit) in w=0.5u
-XMRL GLO GLO VLO VLO sg13_lv_pmos w=0.5u l=0.13u
-XMRS GLO VBN mrs VSS sg13_lv_nmos w=1u l=1u
-XMRE mrs pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMRP GLO pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* down steering: W1 -> Z1 on DOUT (nA), W2 -> Z2 on DOUTB (nB); between packets
-* Gi -> Zi through two series switches (dA, dB): Zi leaves its guard at every packet
-XZW1 Z1 nA W1 VDD sg13_lv_pmos w=4u l=0.13u
-XZG1 Z1 dA zg1 VDD sg13_lv_pmos w=6u l=0.13u
-XZH1 zg1 dB G1 VDD sg13_lv_pmos w=6u l=0.13u
-XZW2 Z2 nB W2 VDD sg13_lv_pmos w=4u l=0.13u
-XZG2 Z2 dA zg2 VDD sg13_lv_pmos w=6u l=0.13u
-XZH2 zg2 dB G2 VDD sg13_lv_pmos w=6u l=0.13u
-* ---- common-mode loop: NMOS pair, tail TC = copy of TDi
-* pair devices w=2u l=1u; side A drains into a dummy diode MPA (same Vds both sides)
-XCA1 vpa W1 tc VSS sg13_lv_nmos w=2u l=1u
-XCA2 vpa W2 tc VSS sg13_lv_nmos w=2u l=1u
-XCB1 vpu VREST tc VSS sg13_lv_nmos w=2u l=1u
-XCB2 vpu VREST tc VSS sg13_lv_nmos w=2u l=1u
-XMPA vpa vpa VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
-XTC1 tc VBN tcs1 VSS sg13_lv_nmos w=1u l=1u
-XTC7 tc VBN tcs7 VSS sg13_lv_nmos w=1u l=1u m=7
-XCS1 tcs1 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XCS7 tcs7 enc VSS VSS sg13_lv_nmos w=4u l=0.13u
-* ---- up sources: MPD (diode) : MU1 : MU2 = 1 : 2 : 2 (separate instances)
-XMPD rpd vpu VDD VDD sg13_lv_pmos w=29u l=0.5u ng=8
-* RPD (rppd, ~10 kohm) from the diode's drain to its gate: at the coarse 20 uA the
-* diode's drain sits ~0.2 V above its gate, so MPD works at Vsd ~0.2 V like MU1/MU2
-* (drain on a well at VDD - 0.2 V). MPD w=29u against MU's 2 x 32u: ratio 2.2, set so
-* the idle up and down currents match at tt (39.7 / 40.9 uA, pump_op); 2.0 gave 35/40
-XRPD rpd vpu VSS rppd w=0.5u l=19.2u
-XMU1 U1 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
-XMU2 U2 vpu VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
-XMUP vpu pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* up steering: U1 -> W1 on DOUTB (nB), U2 -> W2 on DOUT (nA); between packets
-* Ui -> Gi through two series switches (dA, dB)
-XUW1 W1 nB U1 VDD sg13_lv_pmos w=4u l=0.13u
-XUG1 ug1 dA U1 VDD sg13_lv_pmos w=6u l=0.13u
-XUH1 G1 dB ug1 VDD sg13_lv_pmos w=6u l=0.13u
-XUW2 W2 nA U2 VDD sg13_lv_pmos w=4u l=0.13u
-XUG2 ug2 dA U2 VDD sg13_lv_pmos w=6u l=0.13u
-XUH2 G2 dB ug2 VDD sg13_lv_pmos w=6u l=0.13u
-* kick dummies on the switched nodes: PMOS w=1.5u (w=3u over-corrected), source and
-* drain on the node, gate on the dump gate's complement: when a dump switch opens, the node floats for a gate
-* delay and took its gate kick (~25 mV on U, more than a fine packet) into the well
-XKU1A U1 dAb U1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKU1B U1 dBb U1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKZ1A Z1 dAb Z1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKZ1B Z1 dBb Z1 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKU2A U2 dAb U2 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKU2B U2 dBb U2 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKZ2A Z2 dAb Z2 VDD sg13_lv_pmos w=1.5u l=0.13u
-XKZ2B Z2 dBb Z2 VDD sg13_lv_pmos w=1.5u l=0.13u
-* cross links: the two paths not fired feed each other during the packet (U1 -> Z2 on
-* DOUT, U2 -> Z1 on DOUTB), so no guard carries a packet's current (a guard that took
-* the idle source's 40 uA moved 20-60 mV off its well)
-XX1 Z2 nA U1 VDD sg13_lv_pmos w=4u l=0.13u
-XX2 Z1 nB U2 VDD sg13_lv_pmos w=4u l=0.13u
+* ---- gates (standard sizes, l=0.13u)
+.subckt papcal_pump_inv VDD VSS Y A
+XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends papcal_pump_inv
+
+.subckt papcal_pump_nand2 VDD VSS Y A B
+XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A n1 VSS sg13_lv_nmos w=1u l=0.13u
+XNB n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends papcal_pump_nand2
+
+.subckt papcal_pump_nand3 VDD VSS Y A B C
+XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A n1 VSS sg13_lv_nmos w=1.5u l=0.13u
+XNB n1 B n2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XNC n2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends papcal_pump_nand3
+
+.subckt papcal_pump_nor2 VDD VSS Y A B
+XPA Y A p1 VDD sg13_lv_pmos w=2u l=0.13u
+XPB p1 B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends papcal_pump_nor2
+
+* ---- clocked comparators (StrongARM), set-reset outputs, evaluate while CK is high
+* Two buffers before the latch: a latch's input load depends on its state (Miller), and on
+* slow races that load decided for or against the last decision.
+* NMOS input: Q high when INP > INN. EN low: the pair's channel lifted to VDD, so gates on
+* the wells see Vgs <= 0 (no gate tunnelling in hold).
+.subckt papcal_pump_san VDD VSS INP INN CK EN Q QB
+XT t CK VSS VSS sg13_lv_nmos w=2u l=0.13u
+XHT t EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* pair w=2u l=0.5u: sigma 3.9 mV
+XI1 d1 INP t VSS sg13_lv_nmos w=2u l=0.5u
+XI2 d2 INN t VSS sg13_lv_nmos w=2u l=0.5u
+XL1 x1 x2 d1 VSS sg13_lv_nmos w=1u l=0.13u
+XL2 x2 x1 d2 VSS sg13_lv_nmos w=1u l=0.13u
+XM1 x1 x2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM2 x2 x1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XR1 x1 CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XR2 x2 CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XR3 d1 CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XR4 d2 CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XB1 VDD VSS y1 x1 papcal_pump_inv
+XB2 VDD VSS y2 x2 papcal_pump_inv
+XB3 VDD VSS z1 y1 papcal_pump_inv
+XB4 VDD VSS z2 y2 papcal_pump_inv
+XSQ VDD VSS Q z1 QB papcal_pump_nand2
+XSR VDD VSS QB z2 Q papcal_pump_nand2
+.ends papcal_pump_san
+
+
+* ---- guard follower: OUT = IN, runs while ON is high (hold only)
+* Two stages: the output PMOS reaches VDD with stage 1 still balanced (a 5T follower
+* cannot: its mirror goes triode near VDD, >100 mV off).
+* Stage-2 density equals the mirror diode's (6.4 x the current, 6.4 x W/L): the two
+* mirror halves see the same Vds, no systematic offset.
+.subckt papcal_pump_guard VDD VSS IN OUT ON VB
+XIO onb ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XIN onb ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* pair w=4u l=2u in weak inversion: gate tunnelling from IN a few pA
+XGA o1m OUT t VSS sg13_lv_nmos w=4u l=2u
+XGB o1 IN t VSS sg13_lv_nmos w=4u l=2u
+XGM o1m o1m VDD VDD sg13_lv_pmos w=2u l=2u
+XGD o1 o1m VDD VDD sg13_lv_pmos w=2u l=2u
+* tail ~1/80 of a VBN unit
+XGT t VB tt VSS sg13_lv_nmos w=0.5u l=20u
+XGTS tt ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGO OUT o1 VDD VDD sg13_lv_pmos w=12u l=2u ng=2
+* sink ~1/13 of a unit: above the source switch's leak into OUT at ff (~10 nA)
+XGK OUT VB gk VSS sg13_lv_nmos w=1.5u l=10u
+XGKS gk ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGP o1 onb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCC OUT o1 cap_cmim w=6u l=6u
+.ends papcal_pump_guard
+
+.subckt papcal_pump VDD VSS SP SN CLKL CAL GEAR PD_A VBN VREST W1 W2 VLO
+* ---- enables
+XI0 VDD VSS pdb PD_A papcal_pump_inv
+XE0 VDD VSS nen CAL pdb papcal_pump_nand2
+XE1 VDD VSS en nen papcal_pump_inv
+XE2 VDD VSS nenc en GEAR papcal_pump_nand2
+XE3 VDD VSS enc nenc papcal_pump_inv
+XE4 VDD VSS gon PD_A CAL papcal_pump_nor2
+* ck: evaluation phase while CAL; ckc: comparators' phase (CLKL low)
+XC0P ckn CLKL VDD VDD sg13_lv_pmos w=2u l=0.13u
+XC0Q ckn en VDD VDD sg13_lv_pmos w=2u l=0.13u
+XC0N ckn CLKL c0 VSS sg13_lv_nmos w=2u l=0.13u
+XC0M c0 en VSS VSS sg13_lv_nmos w=2u l=0.13u
+XC1P ck ckn VDD VDD sg13_lv_pmos w=4u l=0.13u
+XC1N ck ckn VSS VSS sg13_lv_nmos w=2u l=0.13u
+XC2 VDD VSS ckc CLKL nen papcal_pump_nor2
+
+* ---- local bias: VBN through an RC, so switched mirrors do not kick the preamp's VBN
+XRB VBN vbt VSS rppd w=0.5u l=40u
+XCB vbt VSS cap_cmim w=18u l=18u
+
+* ---- completion, read as a difference
+* MA conducts only when SP exceeds SN by an NMOS threshold (~0.45-0.55 V), SP near VDD
+* with SN near 0: never on the common-mode plateau, where SP = SN.
+XPA dan ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XKA dan deca VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMA dan SP ya VSS sg13_lv_nmos w=1u l=0.13u
+XFA ya en SN VSS sg13_lv_nmos w=1u l=0.13u
+XDAP deca dan VDD VDD sg13_lv_pmos w=3u l=0.13u
+XDAN deca dan VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPB dbn ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XKB dbn decb VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMB dbn SN yb VSS sg13_lv_nmos w=1u l=0.13u
+XFB yb en SP VSS sg13_lv_nmos w=1u l=0.13u
+XDBP decb dbn VDD VDD sg13_lv_pmos w=3u l=0.13u
+XDBN decb dbn VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+* ---- packet widths: two ramps from the decision, one for the up path, one for the down
+* path, each 4 sub-units + 43 kohm (long) or 6 + 29 kohm (short, ~0.6 x long). cmh, known
+* before the decision, picks short for up and long for down; cml the reverse. The steering
+* gates read the ramps themselves (a detector and mux in the path added 0.3 ns).
+* Half the ramp current from a resistor: the trip swing is ~VDD/2, so with sinks alone the
+* width (and the step) went with VDD, 0.87 / 1.07 at ss / ff; a resistor's current goes with
+* VDD/R, and half of each holds the step within a few %.
+* Switches on the drain side: switched sources kicked the filtered VBN through the sinks'
+* gates (~9 fC a packet, ~90 mV off on average through its 20 kohm).
+XPU1 xu deca pu1 VDD sg13_lv_pmos w=1u l=0.13u
+XPU2 pu1 decb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSUA xu deca xum VSS sg13_lv_nmos w=1.5u l=0.13u
+XSUB xu decb xum VSS sg13_lv_nmos w=1.5u l=0.13u
+XTU xum vbt VSS VSS sg13_lv_nmos w=4u l=1u ng=4
+XRU xum VSS VSS rppd w=0.5u l=82u
+XSU2 xum cmh xut VSS sg13_lv_nmos w=1.5u l=0.13u
+XTU2 xut vbt VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XRU2 xut VSS VSS rppd w=0.5u l=165u
+XCXU xu VSS cap_cmim w=1.8u l=1.8u
+XPD1 xd deca pd1 VDD sg13_lv_pmos w=1u l=0.13u
+XPD2 pd1 decb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSDA xd deca xdm VSS sg13_lv_nmos w=1.5u l=0.13u
+XSDB xd decb xdm VSS sg13_lv_nmos w=1.5u l=0.13u
+XTD xdm vbt VSS VSS sg13_lv_nmos w=4u l=1u ng=4
+XRD xdm VSS VSS rppd w=0.5u l=82u
+XSE2 xdm cml xdt VSS sg13_lv_nmos w=1.5u l=0.13u
+XTD2 xdt vbt VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XRD2 xdt VSS VSS rppd w=0.5u l=165u
+XCXD xd VSS cap_cmim w=1.8u l=1.8u
+
+* ---- common-mode loop (R4) and floor
+* cmh: (W1 + W2)/2 above VREST. Two pairs, W1 against VREST and W2 against VREST, each with
+* its own tail, drains crossed: the sign of f(W1 - VREST) + f(W2 - VREST) is the sign of
+* W1 + W2 - 2 VREST for any odd f, so no linearity is needed (one shared tail would read
+* I(W1) + I(W2) against 2 I(VREST): a d^2/2Vov error, tens of mV with the wells 0.2 V apart).
+* Sources degenerated (2 x 50 kohm a pair): the pair stays unsaturated to |d| ~0.3 V.
+* Loads 100 kohm: gain ~2 into the comparator. Runs while CAL only (4 uA).
+XCA1 cp W1 ca1 VSS sg13_lv_nmos w=1u l=1u
+XCA2 cn VREST ca2 VSS sg13_lv_nmos w=1u l=1u
+XRA1 ca1 ta VSS rhigh w=0.5u l=36.8u
+XRA2 ca2 ta VSS rhigh w=0.5u l=36.8u
+XCB1 cp W2 cb1 VSS sg13_lv_nmos w=1u l=1u
+XCB2 cn VREST cb2 VSS sg13_lv_nmos w=1u l=1u
+XRB1 cb1 tb VSS rhigh w=0.5u l=36.8u
+XRB2 cb2 tb VSS rhigh w=0.5u l=36.8u
+* tails ~2 uA each, long (l=5u): the two tails sit at different Vds (the pairs 0.3 V apart
+* in common mode), and a 10 % current difference moved the threshold by ~20 mV
+XTCA ta vbt tas VSS sg13_lv_nmos w=1.2u l=5u
+XTCB tb vbt tbs VSS sg13_lv_nmos w=1.2u l=5u
+XSCA tas en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XSCB tbs en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRLP VDD cp VSS rhigh w=0.5u l=36.8u
+XRLN VDD cn VSS rhigh w=0.5u l=36.8u
+* hold: sources lifted to VDD, so the gates on the wells see Vgs <= 0
+XHTA ta en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XHTB tb en VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* 30 fF: the comparator's channel charge on these 100 kohm nodes
+XCCP cp VSS cap_cmim w=4.5u l=4.5u
+XCCN cn VSS cap_cmim w=4.5u l=4.5u
+XLC VDD VSS cn cp ckc en cmh cml papcal_pump_san
+* fl1, fl2: the well above VLO; no down packet without it (hard floor)
+XLF1 VDD VSS W1 VLO ckc en fl1 fl1b papcal_pump_san
+XLF2 VDD VSS W2 VLO ckc en fl2 fl2b papcal_pump_san
+* ---- steering: decision 1 (SP high, deca) -> W1 down, W2 up; decision 0 -> W1 up, W2 down
+* each packet ends at its ramp or at the CLKL fall (ck); down packets need the floor
+XF1 VDD VSS ckf1n ck fl1 papcal_pump_nand2
+XF2 VDD VSS ckf2n ck fl2 papcal_pump_nand2
+XF3 VDD VSS ckf1 ckf1n papcal_pump_inv
+XF4 VDD VSS ckf2 ckf2n papcal_pump_inv
+XU1 VDD VSS gu1 decb xu ck papcal_pump_nand3
+XU2 VDD VSS gu2 deca xu ck papcal_pump_nand3
+XV1 VDD VSS gd1n deca xd ckf1 papcal_pump_nand3
+XV2 VDD VSS gd2n decb xd ckf2 papcal_pump_nand3
+XW1 VDD VSS gd1 gd1n papcal_pump_inv
+XW2 VDD VSS gd2 gd2n papcal_pump_inv
+
+* ---- reference: 8 sub-units coarse, 1 fine (GEAR low), from the filtered VBN
+XRF vbu vbt rf VSS sg13_lv_nmos w=1u l=1u
+XRFS rf en VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRC vbu vbt rc VSS sg13_lv_nmos w=7u l=1u ng=7
+XRCS rc enc VSS VSS sg13_lv_nmos w=4u l=0.13u
+* up mirror: MUD 4 fingers, MUi 3 fingers (30 uA coarse, 3.75 fine)
+XMUD vbu vbu VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XPVU vbu en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XCVU vbu VDD cap_cmim w=10u l=10u
+* down mirror: PMOS copy of MUD into the NMOS diode MDD (VBD), MDi 3/4 of MDD
+XMPB vbdp vbu VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XMDD vbdp vbdp mdd VSS sg13_lv_nmos w=8u l=1u ng=4
+XMDS mdd en VSS VSS sg13_lv_nmos w=4u l=0.13u
+XVDS vbdp en vbd VSS sg13_lv_nmos w=2u l=0.13u
+* hold: VBD on VBN, so the sinks' gates sit ~0.5 V below the wells (gate-drain tunnelling
+* at Vdg ~1.3 V would be ~20 pA a um at ff)
+XVDH vbd nen VBN VSS sg13_lv_nmos w=0.5u l=0.13u
+XCVD vbd VSS cap_cmim w=10u l=10u
+
+* ---- well 1
+* up: MU1 drain on the well, source switched from VDD; between packets SU1 settles at
+* VBU + |Vtp| through MU1 (a fixed charge a packet). Hold: SU1 on the guard, so MU1 sits
+* at Vds ~ 0 (at a well at VDD no gate at or below VDD turns it off).
+XSW1 su1 gu1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMU1 W1 vbu su1 VDD sg13_lv_pmos w=8.1u l=0.5u ng=3
+XGS1 su1 en g1 VDD sg13_lv_pmos w=0.5u l=0.13u
+XGU1 VDD VSS W1 g1 gon vbt papcal_pump_guard
+* down: MD1 drain on the well, source switched to VSS. Hold: source lifted to VDD, gate on
+* VBN: Vgs <= -0.4 V to both ends.
+XMD1 W1 vbd sd1 VSS sg13_lv_nmos w=6.8u l=1u ng=3
+XSD1 sd1 gd1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XHD1 sd1 en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* ---- well 2
+XSW2 su2 gu2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMU2 W2 vbu su2 VDD sg13_lv_pmos w=8.1u l=0.5u ng=3
+XGS2 su2 en g2 VDD sg13_lv_pmos w=0.5u l=0.13u
+XGU2 VDD VSS W2 g2 gon vbt papcal_pump_guard
+XMD2 W2 vbd sd2 VSS sg13_lv_nmos w=6.8u l=1u ng=3
+XSD2 sd2 gd2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XHD2 sd2 en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 .ends papcal_pump

@@ -1,24 +1,25 @@
-* papcal_srlatch: SR latch after the StrongARM, with output buffers for 10 fF.
-*
-* SP, SN reset low and one of them rises in evaluation. Each drives one NMOS that pulls its side of
-* a weak cross-coupled inverter pair low: SP high -> QB low -> DOUT high (two stages from SP);
-* SN high -> Q low -> QB high -> DOUT low (three). Their common mode rises only to about one NMOS
-* threshold before they split, where the set NMOS (1u) cannot overcome the latch's PMOS (0.5u).
+* ----------------------------------------------------------------------------------------------
+* papcal_srlatch: set-reset latch with push-pull outputs
+* ----------------------------------------------------------------------------------------------
 .subckt papcal_srlatch VDD VSS SP SN DOUT DOUTB
 
-* set/reset pull-downs
-XMS QB SP VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMR Q SN VSS VSS sg13_lv_nmos w=2u l=0.13u
+* complements of the set and reset
+* Low threshold (0.5u/1.5u): they turn early; the latch's loser stays below ~0.28 V.
+XSB_P SPB SP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSB_N SPB SP VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRB_P SNB SN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XRB_N SNB SN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* weak latch: holds the decision through the StrongARM's reset (both SP, SN low)
-XLQ_P Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XLQ_N Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XLQB_P QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
-XLQB_N QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* drivers: SP high -> DOUT up, DOUTB down; SN high the reverse; both low: all off
+XDU DOUT SPB VDD VDD sg13_lv_pmos w=3u l=0.13u     ; 10 fF in ~40 ps at ss
+XDD DOUT SN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XBU DOUTB SNB VDD VDD sg13_lv_pmos w=3u l=0.13u
+XBD DOUTB SP VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
-* output buffers: DOUT = not QB, DOUTB = not Q, 10 fF each (~30 ps at ss)
-XOD_P DOUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XOD_N DOUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XODB_P DOUTB Q VDD VDD sg13_lv_pmos w=2u l=0.13u
-XODB_N DOUTB Q VSS VSS sg13_lv_nmos w=1u l=0.13u
+* keeper: holds the state while SP and SN are low
+* Long and narrow, so that a driver overrides it within a few ps.
+XKA_P DOUTB DOUT VDD VDD sg13_lv_pmos w=0.3u l=0.3u
+XKA_N DOUTB DOUT VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XKB_P DOUT DOUTB VDD VDD sg13_lv_pmos w=0.3u l=0.3u
+XKB_N DOUT DOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 .ends papcal_srlatch

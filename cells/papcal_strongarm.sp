@@ -1,40 +1,50 @@
-* papcal_strongarm: PMOS-input StrongARM latch on the gated clock CLKL.
-*
-* Its inputs sit at the preamp's output common mode, 0.43 V (ss, 1.08 V) to 0.85 V (ff, 1.32 V):
-* a PMOS pair keeps Vsg >= 0.45 V at ss, where an NMOS pair and its tail would not fit.
-* CLKL low: reset, both outputs and both inner nodes pulled to VSS. CLKL high: evaluate; the side
-* whose input is lower draws more current, its output rises and wins.
-* INA (= preamp OUTN) lower -> SP wins: SP high means INP > INN at the slicer's input.
-.subckt papcal_strongarm VDD VSS INA INB CLKL SP SN
+* ----------------------------------------------------------------------------------------------
+* papcal_strongarm: clock gate and double-tail latch
+* ----------------------------------------------------------------------------------------------
+.subckt papcal_strongarm VDD VSS INA INB CLK CLKEN CLKL SP SN
 
-* CLKL complement: the tail and the reset switches both want an active-low clock.
-XIK_P CLKB CLKL VDD VDD sg13_lv_pmos w=4u l=0.13u     ; drives tail (4u) and four reset switches
-XIK_N CLKB CLKL VSS VSS sg13_lv_nmos w=2u l=0.13u
+* clock gate, stage 1: CLKB = not(CLK and CLKEN)
+XHA_P CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XHB_P CLKB CLKEN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XHA_N CLKB CLK HM VSS sg13_lv_nmos w=3u l=0.13u ng=3      ; fast fall: starts stage 1
+XHB_N HM CLKEN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 
-* Tail: on while CLKL is high. 8u keeps its drop small against the pair's peak current.
-XMT T CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* clock gate, stage 2 and pin: CLKL = CLK and CLKEN
+* A NAND of its own, so that stage 1's load does not slow CLKL.
+XGA_P CLKBL CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGB_P CLKBL CLKEN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XGA_N CLKBL CLK GM VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XGB_N GM CLKEN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XGL_P CLKL CLKBL VDD VDD sg13_lv_pmos w=3u l=0.13u ng=3   ; rise into 5 fF of pump and the tail
+XGL_N CLKL CLKBL VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* Input pair: its Vsg is only 0.48 (ff) to 0.64 V (ss), so it is wide and short for current.
-* W*L = 0.9 um^2 a device: sigma(dVth) of the pair 3.1/sqrt(0.9) = 3.3 mV, about 1.6 mV at the
-* slicer's input after the preamp's gain (plan: <= 8 mV before it).
-XM1 XA INA T VDD sg13_lv_pmos w=6u l=0.15u ng=4
-XM2 XB INB T VDD sg13_lv_pmos w=6u l=0.15u ng=4
+* stage 1: PMOS pair integrating onto DA, DB
+XT1 T CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* The drawn size: 8u/0.2u (2.5 mV a pair) is not drawn yet (doc/notes/strongarm-double-tail-offset.md).
+* At 0.13u the kit's 2 nm sigma of L gives 6.5 mV a pair at ff, inside the 8 mV budget.
+XM1 DA INA T VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XM2 DB INB T VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XRA DA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRB DB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* Cross-coupled PMOS (sources on the pair's drains: XA feeds SP) and NMOS (to VSS): regeneration.
-XM3 SP SN XA VDD sg13_lv_pmos w=2u l=0.13u
-XM4 SN SP XB VDD sg13_lv_pmos w=2u l=0.13u
-XM5 SP SN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XM6 SN SP VSS VSS sg13_lv_nmos w=1u l=0.13u
+* stage 2: cross-coupled inverters on their own clocked tail
+* MIA, MIB hold OA, OB high until DA, DB rise; their current keeps the NMOS pair strong
+* near balance at ss, where a bare inverter pair has ~1 uA.
+XIA OA DA VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2
+XIB OB DB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=2
+XPA OA OB VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XPB OB OA VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+* L = 0.3u: the pair works while DA, DB are still low, so its offset reaches the input at
+* half weight; W*L 0.6 um^2, 7.1 mV a pair.
+XNA OA OB S VSS sg13_lv_nmos w=2u l=0.3u ng=2
+XNB OB OA S VSS sg13_lv_nmos w=2u l=0.3u ng=2
+XT2 S CLKL VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
-* Reset: outputs and inner nodes to VSS while CLKL is low (inner nodes too, so that no memory of
-* the last decision is left in XA/XB: hysteresis would add to the offset).
-XR1 SP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XR2 SN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XR3 XA CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XR4 XB CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* Kickback neutralisation: when CLKL rises, T and XA/XB jump up and pull the preamp outputs
-* (1/gm_p ~ 11 kohm) up through the pair's Cgs and Cgd, starving the pair of Vsg. CLKB falls at the
-* same instant: 6 fF from each input to CLKB cancels most of that common-mode kick.
-XCNA INA CLKB cap_cmim w=2u l=2u
-XCNB INB CLKB cap_cmim w=2u l=2u
+* outputs: SP = not OA, SN = not OB
+* Threshold near VDD/2 or below: near balance OA, OB hang at ~0.6 V, and a high threshold
+* would lift both outputs.
+XOA_P SP OA VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XOA_N SP OA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XOB_P SN OB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XOB_N SN OB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 .ends papcal_strongarm

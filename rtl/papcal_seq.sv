@@ -1,26 +1,8 @@
-// papcal_seq: wake-up and refresh sequencer of the papcal slicer.
-//
-// Wake (CLK cycles after the synchronised PD release, which takes 2 cycles):
-//   PRESET 40 (bias settle 32 + preset 8) -> CAL coarse 112 (GEAR=1) -> CAL fine 48
-//   -> convergence check -> READY.  READY rises 202 cycles after PD falls.
-// Refresh (a synchronised rising edge of CAL_REQ while READY is high): CAL fine 64,
-//   no PRESET, the same check; READY falls on the third CLK edge after CAL_REQ rises.
-// Convergence check: at least TOGGLES_MIN changes of DEC between consecutive samples
-//   in the last 32 cycles of a fine phase (the comparisons of the samples taken 33 to 1
-//   cycles before the deciding edge).  If it fails, one extension of 64 fine cycles with
-//   the same check; READY rises in any case, and CAL_ERR is set if it failed again.
-//
-// Clocks.  Only the two synchronisers (PD release on the rising edge, CAL_REQ on the
-// falling edge) and the three clock gates (sg13g2_lgcp_1) see the free-running CLK.
-// The counter and its state run on gclk, the two decision flops on dclk: both gated off
-// until the PD release reaches the first synchroniser flop, and while READY is high with
-// no change on the synchronised CAL_REQ.  CLKL, the slicer's latch clock, is CLK gated by
-// the synchronised release (glitch-free on release) and forced low at once by PD or
-// RST_N through an AND, so it is low even when CLK stops high.
-//
-// Resets.  PD or RST_N clears PRESET, CAL, GEAR, READY and the synchronisers at once and
-// so raises PD_A.  CAL_ERR is cleared at once by RST_N only; after a PD it stays readable
-// and is cleared when the next wake starts (the first edge after the synchronised release).
+// ----------------------------------------------------------------------------------------------
+// papcal_seq: wake-up and refresh sequencer
+// ----------------------------------------------------------------------------------------------
+// Only the synchronisers, the CLKEN flop and the two clock gates see the free-running CLK.
+// CAL_ERR survives PD for reading; RST_N clears it at once, a new wake at its first edge.
 module papcal_seq #(
     parameter int unsigned PRESET_CYC  = 40,   // bias settle 32 + PRESET 8
     parameter int unsigned COARSE_CYC  = 112,
@@ -36,7 +18,7 @@ module papcal_seq #(
     input  logic CAL_REQ,
     input  logic DEC,
     output logic PD_A,
-    output logic CLKL,
+    output logic CLKEN,
     output logic PRESET,
     output logic CAL,
     output logic GEAR,
@@ -65,10 +47,14 @@ module papcal_seq #(
 
     assign PD_A = ~pd_s2;
 
-    // ---- latch clock: gated by the synchronised release, cut at once by PD/RST_N ----
-    logic clkl_g;
-    papcal_cg u_cg_clkl (.clk(CLK), .en(pd_s2), .gclk(clkl_g));
-    assign CLKL = clkl_g & pd_s2;
+    // ---- latch clock enable: the latch block makes CLKL = CLK & CLKEN ----
+    // A falling-edge flop, so CLKEN changes only while CLK is low and the latch's gate
+    // never cuts a pulse; PD or RST_N clears it at once, with CLK stopped high too.
+    logic clken_q;
+    always_ff @(negedge CLK or negedge arst_n)
+        if (!arst_n) clken_q <= 1'b0;
+        else         clken_q <= pd_s2;
+    assign CLKEN = clken_q;
 
     // ---- counter clock ----
     // req_seen and req_seen2 follow req_s2 on gclk; while READY, a difference along the

@@ -9,7 +9,7 @@
 # Constants go to VDD/VSS, assigns join their nets, unconnected outputs get their own node.
 # The cell subcircuits themselves are not written: signoff supplies them.
 
-set PORTS {CLK PD RST_N CAL_REQ DEC PD_A CLKL PRESET CAL GEAR READY CAL_ERR}
+set PORTS {CLK PD RST_N CAL_REQ DEC PD_A CLKEN PRESET CAL GEAR READY CAL_ERR}
 set SOURCE rtl/papcal_seq.sv
 
 proc die {msg} { puts stderr "seq_netlist: $msg"; exit 1 }

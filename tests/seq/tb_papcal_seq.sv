@@ -8,11 +8,12 @@
 `timescale 1ns/1ps
 module tb_papcal_seq;
     logic CLK = 1'b0, PD = 1'b0, RST_N = 1'b1, CAL_REQ = 1'b0, DEC = 1'b0;
-    wire  PD_A, CLKL, PRESET, CAL, GEAR, READY, CAL_ERR;
+    wire  PD_A, CLKEN, PRESET, CAL, GEAR, READY, CAL_ERR;
+    wire  CLKL = CLK & CLKEN;   // the latch block's clock gate
 
     papcal_seq dut (
         .CLK(CLK), .PD(PD), .RST_N(RST_N), .CAL_REQ(CAL_REQ), .DEC(DEC),
-        .PD_A(PD_A), .CLKL(CLKL), .PRESET(PRESET), .CAL(CAL), .GEAR(GEAR),
+        .PD_A(PD_A), .CLKEN(CLKEN), .PRESET(PRESET), .CAL(CAL), .GEAR(GEAR),
         .READY(READY), .CAL_ERR(CAL_ERR)
     );
 
@@ -117,6 +118,10 @@ module tb_papcal_seq;
         #0.5;
         if (PD_A === 1'b1 && CLKL !== 1'b0) fail($sformatf("%0t: CLKL not low while PD_A", $time));
     end
+    // CLKEN changes only while CLK is low, unless PD or RST_N clears it
+    always @(CLKEN)
+        if ($realtime > 0.5 && CLK !== 1'b0 && !(CLKEN === 1'b0 && (PD === 1'b1 || RST_N === 1'b0)))
+            fail($sformatf("%0t: CLKEN changed to %b while CLK high", $time, CLKEN));
 
     // counter clock edges (the gated clock inside the sequencer, present in both views)
     int gclk_rises = 0;

@@ -40,3 +40,32 @@ below VLO it ends): not used.
 
 **Open.** About 7 minutes a microsecond in those two decks, 12.8 elsewhere, against the 5 asked
 for by the corners-and-core issue; the cause of the stop at 87.2 ns is not found.
+
+## Second round (corners-and-core issue)
+
+**Seen.** wake_neg at tt on the new latch and pump (cells of 08:01, `signoff sim
+signoff/papcal.toml wake_neg --corner tt`): 0.69 us in 15.5 minutes, 22 minutes a microsecond.
+`rusage all` over its first 200 ns: 28588 accepted and 9584 rejected points (286 a cycle),
+128392 Newton iterations, 218 of 253 s in the devices' load.
+
+**Cause found.** The log says `Reducing trtol to 1 for xspice 'A' devices`: with any XSPICE
+device in the circuit (the d_cosim sequencer and its bridges) ngspice cuts the truncation
+tolerance of the whole circuit from 7 to 1, unless the control variable `xtrtol` is set. Every
+whole-circuit bench ran with a truncation error 7 times tighter than the block benches.
+
+**Runs** (same deck and cells, build/dbg/sp1 and sp2, one thread each):
+
+| options | 200 ns, s | accepted / rejected | 690 ns, s | o1, mV |
+|---|---|---|---|---|
+| reltol 1e-4, trtol cut to 1 | 253 | 28588 / 9584 | 930 | 0.240 |
+| reltol 1e-3, trtol cut to 1 | 136 | 13530 / 4062 | | |
+| reltol 1e-4, xtrtol=7 | 133 | 14939 / 4532 | 561 | 0.134 |
+| reltol 1e-3, xtrtol=7 | 68 | 7466 / 1018 | 235 | -0.052 |
+
+**Fix.** `set xtrtol=7` before `tran` in every deck with d_cosim, and `.option reltol=1e-3` in
+the whole-circuit circuits (slicer.inc, pd_circuit.inc, errors.sp): 5.7 minutes a simulated
+microsecond, 3.7 times faster. READY came at the same time (402.53-402.54 ns).
+
+**Open.** The calibrated offset moved by 0.11 mV (xtrtol alone) and 0.29 mV (both) against
+the 0.05 mV asked: the figure sits inside the loop's limit cycle, and any change of the time
+steps moves where the last packets leave it. Not met; listed in signoff/pending (sim-speed).

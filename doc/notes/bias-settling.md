@@ -11,3 +11,12 @@ current's error times 0.4 V.
 
 Open: a start-up boost of VBN (a short pulse of extra current, stopped by a replica of the
 diode) or a smaller VBN load. Not done in this cut.
+
+Fix (corners-and-core issue): a start-up boost on VBN. A sense unit (XS1) against a weak
+pull-up (XS2) turns a PMOS source (XMBS, through XMBE, off in PD) on while VBN is low; it
+stops about 20 mV under the final VBN. blk_bias at ss (`signoff sim signoff/papcal.toml
+blk_bias --corner ss`): VBN within 1 % in 18.6 ns, VREST in 29.3 ns, VLOR in 68 ns (was 92);
+tt 44 ns, ff 51 ns in all. VLOR's tail is the ladder foot A settling after VBN's early
+undershoot (A 50 mV high at 8 ns), then VLOR (44 follower units of gate) following it through
+MR at 5 uA; at the end of PRESET (84 ns after PD_A falls) VLOR is within 0.4 mV at ss.
+The PD ties of A, VC and the IBIAS pin give every node a DC path in PD (R5, review round 2).

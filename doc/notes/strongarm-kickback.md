@@ -1,3 +1,6 @@
+<!-- ---------------------------------------------------------------------------------------------
+strongarm-kickback.md: the latch's kick on the preamp outputs
+---------------------------------------------------------------------------------------------- -->
 # StrongARM: kickback starves its own input pair
 
 Seen: with a 6u/0.15u PMOS pair (then 12u/0.13u) the StrongARM took 450-580 ps to resolve a
@@ -8,8 +11,10 @@ Cause: at the clock's rise the tail node T and the pair's drains XA/XB jump up; 
 Cgs and Cgd they pull the preamp outputs up, and the preamp's diode loads (1/gm_p ~ 11 kohm) do not
 hold them. The pair's Vsg falls from 0.6 to 0.45 V just when it should integrate.
 
-Fix: 6 fF (cap_cmim 2u x 2u) from each StrongARM input to CLKB, which falls at the same instant
-and cancels most of the common-mode kick: delay from CLKL 685/752 -> 380/447 ps (rise/fall) at tt,
-1090 -> 780/885 ps at ss (build/dbg/sl.sp, the slicer with an ideal CLKL).
-Still open: at ss (1.08 V, -20 C) the outputs sit near 0.5 V, where both cross-coupled pairs are
-barely on, for about 300 ps before they part; see strongarm-slow-at-ss.md.
+Fix (first cut): 6 fF (cap_cmim 2u x 2u) from each StrongARM input to CLKB.
+
+Double-tail latch: no neutralising caps (12 fF more on CLKB, ~9 uW). The common-mode kick is
+99 / 110 / 121 mV at ss / tt / ff, the differential one 6.3 / 10.6 / 14.5 mV, most of it after
+the decision (blk_latch kick_cm_mv, kick_dm_mv); it costs about 40 ps at ss (CLK to DOUT 431 ps
+through the preamp against 62 + 228 + 102 ps for the ideal-input latch and the SR latch), and the
+memory it could leave is below the bench's 0.02 mV step (memory_mv).

@@ -1,3 +1,6 @@
+<!-- ---------------------------------------------------------------------------------------------
+strongarm-slow-at-ss.md: the single-tail latch too slow at ss
+---------------------------------------------------------------------------------------------- -->
 # Slicer delay at ss misses the row
 
 Seen: the delay bench (CLK pin -> kit clock gate -> CLKL -> StrongARM -> SR latch -> DOUT, 10 mV,
@@ -10,6 +13,7 @@ threshold (0.5 V) before regeneration; there the NMOS cross pair (Vgs 0.5 V) and
 cross pairs, the pair's body on its source, and a stronger SR latch each moved the ss delay by less
 than 20 ps (build/dbg, recorded runs above).
 
-Fix: not made yet. Next attempt: a double-tail latch (PMOS-input integrating stage, then a
-separate full latch with its own tail), whose latch starts from a full inverter pair. The row
-stays in signoff/pending with 1191 ps.
+Fix: a double-tail latch with its own clock gate on transistors (strongarm-double-tail-offset.md
+has the sizes' reasons). Block bench blk_latch (`signoff sim signoff/papcal.toml blk_latch
+--schematic --corner ss`): CLK pin to CLKL 62 ps, CLKL to SP/SN 228 ps at 20 mV, CLK pin to DOUT 431 ps through
+the real preamp at 10 mV (tt 359, ff 358); 0.1 mV decides 632 ps after CLKL.
