@@ -1,5 +1,7 @@
-# papcal: make targets. Run from the project's root. Simulations go through `signoff sim`
-# (the kit's corners and models), one bench at one corner; `make test` is what CI runs.
+# ----------------------------------------------------------------------------------------------
+# Makefile: papcal targets, run from the project's root
+# ----------------------------------------------------------------------------------------------
+# Simulations go through `signoff sim` (the kit's corners and models); `make test` is what CI runs.
 CORNER ?= tt
 SC     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 COSIM  := build/seq/papcal_seq_cosim.vvp

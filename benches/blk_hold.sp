@@ -1,8 +1,10 @@
-* blk_hold: papcal_wellhold with papcal_bias: wake and PRESET, VLO with and without pump
-* current. Wells carry 0.3 pF more each (the preamp's n-wells and junctions).
+* ----------------------------------------------------------------------------------------------
+* blk_hold: PRESET, then VLO idle and with pump packets
+* ----------------------------------------------------------------------------------------------
+* Wells carry 0.3 pF more each (the preamp's n-wells and junctions).
 * PD_A falls at 100 ns with PRESET rising (IBIAS on); PRESET falls at 180 ns.
-* 300-400 ns: VLO idle. 400-600 ns: coarse discharge packets into VLO, 35 uA for 0.4 ns
-* every 2 ns (the pump's worst steady case).
+* VLO idle 300-400 ns; 400-600 ns: coarse down packets into VLO, 35 uA for 0.4 ns every 2 ns
+* (the pump's worst steady case, R13).
 vdd vdd 0 {vdd}
 vss vssw 0 0
 vpd pd 0 pwl(0 {vdd} 100n {vdd} 100.03n 0)

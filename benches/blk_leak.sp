@@ -66,22 +66,22 @@ let w2_200_pa = -a23*1e12
 let w2_300_pa = -a24*1e12
 let w2_350_pa = -a25*1e12
 let w2_425_pa = -a26*1e12
-let all = vector(14)
-let all[0] = abs(w1_425_pa)
-let all[1] = abs(w1_350_pa)
-let all[2] = abs(w1_300_pa)
-let all[3] = abs(w1_200_pa)
-let all[4] = abs(w1_100_pa)
-let all[5] = abs(w1_050_pa)
-let all[6] = abs(w1_000_pa)
-let all[7] = abs(w2_000_pa)
-let all[8] = abs(w2_050_pa)
-let all[9] = abs(w2_100_pa)
-let all[10] = abs(w2_200_pa)
-let all[11] = abs(w2_300_pa)
-let all[12] = abs(w2_350_pa)
-let all[13] = abs(w2_425_pa)
-let leak_max_pa = vecmax(all)
+let leaks = vector(14)
+let leaks[0] = abs(w1_425_pa)
+let leaks[1] = abs(w1_350_pa)
+let leaks[2] = abs(w1_300_pa)
+let leaks[3] = abs(w1_200_pa)
+let leaks[4] = abs(w1_100_pa)
+let leaks[5] = abs(w1_050_pa)
+let leaks[6] = abs(w1_000_pa)
+let leaks[7] = abs(w2_000_pa)
+let leaks[8] = abs(w2_050_pa)
+let leaks[9] = abs(w2_100_pa)
+let leaks[10] = abs(w2_200_pa)
+let leaks[11] = abs(w2_300_pa)
+let leaks[12] = abs(w2_350_pa)
+let leaks[13] = abs(w2_425_pa)
+let leak_max_pa = vecmax(leaks)
 echo "leak_max_pa = $&leak_max_pa"
 echo "w1_425_pa = $&w1_425_pa"
 echo "w1_350_pa = $&w1_350_pa"

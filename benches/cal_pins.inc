@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * cal_pins.inc: refresh with signal on the pins
 * ----------------------------------------------------------------------------------------------
-* Bench offset: +15 mV inside the input short (XM1 delvto), as the wake bench.
+* Bench offset: +15 mV inside the input short (XM1 delvto, set by scripts/pair_offset.tcl), as the wake bench.
 * Refresh: CAL_REQ at 690 ns, CAL about 696-826 ns; VPIN from the including deck, 689.5-833.5 ns.
 * Servo windows, 128 cycles: before 430-686 ns (after the wake, quiet pins), after 840-1096 ns.
 .include benches/slicer.inc
@@ -16,7 +16,7 @@ Xstrobe G servo_strobe
 Xservo DOUT STEP G VOS servo
 .save v(VOS) v(READY) v(CAL) v(CAL_ERR) v(VHALF)
 .control
-alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 15m
+alter @pair_m1[delvto] = 15m
 * The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
 set xtrtol=7
 tran 2n 1100n

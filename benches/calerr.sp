@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * calerr.sp: offset beyond the range, clock stopped mid-CAL
 * ----------------------------------------------------------------------------------------------
-* Bench offset: +100 mV inside the input short (XM1 delvto), about 2.3 x the range at ss and ff.
+* Bench offset: +100 mV inside the input short (XM1 delvto, set by scripts/pair_offset.tcl), about 2.3 x the range at ss and ff.
 * Clock stops in the coarse phase: high 150.6-251.4 ns, low 300-400 ns.
 * Wells read 2.5 ns after the last rising edge before each stop and at its end: leakage only.
 .include benches/slicer.inc
@@ -14,7 +14,7 @@ VOS VOS 0 0
 VPIN VPIN 0 0
 .save v(READY) v(CAL_ERR) v(GEAR) v(xana.w1) v(xana.w2) v(VHALF)
 .control
-alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 100m
+alter @pair_m1[delvto] = 100m
 * The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
 set xtrtol=7
 tran 2n 770n

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * drift.inc: offset before and after 100 us, clock stopped
 * ----------------------------------------------------------------------------------------------
-* Parameter voff: bench offset inside the input short (XM1 delvto, by alter).
+* Parameter voff: bench offset inside the input short (XM1 delvto, set by scripts/pair_offset.tcl).
 * Servo windows, 128 cycles: before 430-686 ns, after 100.70-100.956 us.
 * Clock stops low from 690 ns for 100 us (benches/drift_clk.inc, no breakpoints in the stop).
 .include benches/slicer.inc
@@ -15,7 +15,7 @@ VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0
 Xservo DOUT STEP G VOS servo
 .save v(VOS) v(READY) v(xana.w1) v(xana.w2) v(xana.vlo)
 .control
-alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = $&voff
+alter @pair_m1[delvto] = $&voff
 * The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
 set xtrtol=7
 tran 2n 101u 0 50n

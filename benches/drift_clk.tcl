@@ -1,9 +1,11 @@
-# drift_clk.tcl: writes benches/drift_clk.inc, the clock and servo strobe of the drift bench.
-#   tclsh benches/drift_clk.tcl > benches/drift_clk.inc
-# VCLK: 500 MHz, 30 ps edges, rising at 0.5 ns + k*2 ns, running until 690 ns (the wake and the
-# first offset), stopped low for 100 us, running again from 100.6905 us to 101.0 us (the second
-# offset). VG: the servo's strobe (190 ps area, 1.1 ns after each rise) on the same cycles.
-# Written as PWL so that the 100 us stop holds no breakpoints.
+# ----------------------------------------------------------------------------------------------
+# drift_clk.tcl: clock and strobe of the drift bench
+# ----------------------------------------------------------------------------------------------
+# Output: benches/drift_clk.inc (tclsh benches/drift_clk.tcl > benches/drift_clk.inc).
+# VCLK: 500 MHz, 30 ps edges, rising at 0.5 ns + k*2 ns; runs to 690 ns, stopped low for
+# 100 us, runs again from 100.6905 us to 101.0 us.
+# VG: the servo's strobe (190 ps area, 1.1 ns after each rise), same cycles.
+# Written as PWL: the 100 us stop holds no breakpoints.
 proc windows {} { return {{0 345} {50345 50500}} }   ;# cycle ranges [first, last)
 proc pwl {name node high rise width} {
     set out "$name $node 0 pwl(0 0"

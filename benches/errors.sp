@@ -17,6 +17,9 @@ VPD PD 0 pwl(0 {vdd} 10n {vdd} 10.03n 0)
 VRST RST_N 0 pwl(0 0 5n 0 5.03n {vdd})
 VREQ CAL_REQ 0 0
 IB VDD IBIAS pwl(0 0 10n 0 10.03n 10u)
+* Wire and pad of the lane's bias line: an ideal source into gates alone stopped seeds with
+* 'timestep too small' at IBIAS (doc/notes/bench-timestep-too-small.md).
+CIB IBIAS 0 100f
 EP INPS 0 vol = 'vcm + v(VDATA)/2'
 EN INNS 0 vol = 'vcm - v(VDATA)/2'
 RSP INPS INP 200

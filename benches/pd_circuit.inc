@@ -17,6 +17,9 @@ VPD PD 0 pwl(0 {vdd} 10n {vdd} 10.03n 0 300n 0 300.03n {vdd})
 VRST RST_N 0 pwl(0 0 5n 0 5.03n {vdd})
 VREQ CAL_REQ 0 0
 IB VDDA IBIAS pwl(0 10u 300n 10u 300.1n 0)
+* Wire and pad of the lane's bias line: an ideal source into gates alone stopped seeds with
+* 'timestep too small' at IBIAS (doc/notes/bench-timestep-too-small.md).
+CIB IBIAS 0 100f
 VCM VCMX 0 {vcm}
 RSP VCMX INP 200
 RSN VCMX INN 200

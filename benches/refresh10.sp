@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * refresh10.sp: wake and ten refreshes, wells' common mode
 * ----------------------------------------------------------------------------------------------
-* Bench offset: +15 mV inside the input short (XM1 delvto), as the wake bench.
+* Bench offset: +15 mV inside the input short (XM1 delvto, set by scripts/pair_offset.tcl), as the wake bench.
 * Refresh requests every 144 ns from 430 ns, each 8 ns after the last READY.
 .include benches/slicer.inc
 .param tclk=2n
@@ -11,7 +11,7 @@ VOS VOS 0 0
 VPIN VPIN 0 0
 .save v(READY) v(CAL_ERR) v(xana.w1) v(xana.w2) v(xana.vrest) v(VHALF)
 .control
-alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 15m
+alter @pair_m1[delvto] = 15m
 * The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
 set xtrtol=7
 tran 2n 1870n

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * wake.sp: PD low to READY, +15 mV bench offset
 * ----------------------------------------------------------------------------------------------
-* Bench offset: +15 mV inside the input short (XM1 delvto, by alter).
+* Bench offset: +15 mV inside the input short (XM1 delvto, set by scripts/pair_offset.tcl).
 * Servo windows, 128 cycles: o1 430-686 ns, o2 960-1216 ns, o3 1490-1746 ns (final).
 .include benches/slicer.inc
 .include benches/servo.inc
@@ -17,7 +17,7 @@ Xstrobe G servo_strobe
 Xservo DOUT STEP G VOS servo
 .save v(VOS) v(READY) v(PRESET) v(CAL_ERR) v(xana.w1) v(xana.w2) v(xana.vrest) v(VHALF)
 .control
-alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = 15m
+alter @pair_m1[delvto] = 15m
 * The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
 set xtrtol=7
 tran 2n 1750n

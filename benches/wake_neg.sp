@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------------------------
 * wake_neg.sp: wake with a -15 mV bench offset
 * ----------------------------------------------------------------------------------------------
-* Bench offset: -15 mV inside the input short (XM1 delvto, by alter).
+* Bench offset: -15 mV inside the input short (XM1 delvto, set by scripts/pair_offset.tcl).
 .include benches/wake_servo.inc
 .control
-alter @n.xana.xcore.xpre.xm1.nsg13_lv_nmos[delvto] = -15m
+alter @pair_m1[delvto] = -15m
 * The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
 set xtrtol=7
 tran 2n 690n

@@ -84,22 +84,19 @@ def main(argv):
     except (RuntimeError, ValueError) as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2
-    failed = False
+
+    def report(figure, value, rule, count, places, text, after=""):
+        print(f"{figure} = {value:.3f}")
+        print(f"{rule}_violations = {count}")
+        for place in places:
+            print(f"{text} at ({place.x * layout.dbu:.3f}, {place.y * layout.dbu:.3f}){after}", file=sys.stderr)
+        return count > 0
+
     far, count, places = lu_b(layout, cell)
-    print(f"lu_b_far_um = {far:.3f}")
-    print(f"lu_b_violations = {count}")
-    for place in places:
-        print(f"LU.b: N+ at ({place.x * layout.dbu:.3f}, {place.y * layout.dbu:.3f}) lies over {LU_B} um from a substrate tie",
-              file=sys.stderr)
-    failed |= count > 0
+    failed = report("lu_b_far_um", far, "lu_b", count, places, "LU.b: N+", f" lies over {LU_B} um from a substrate tie")
     for name, (layer, wider, run, space) in WIDE.items():
         least, count, places = wide_space(layout, cell, layer, wider, run, space)
-        print(f"{name}_space_um = {least:.3f}")
-        print(f"{name}_violations = {count}")
-        for place in places:
-            print(f"{name[:2].upper()}.e: under {space} um beside a wide line at ({place.x * layout.dbu:.3f}, {place.y * layout.dbu:.3f})",
-                  file=sys.stderr)
-        failed |= count > 0
+        failed |= report(f"{name}_space_um", least, name, count, places, f"{name[:2].upper()}.e: under {space} um beside a wide line")
     return 1 if failed else 0
 
 

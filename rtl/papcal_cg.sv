@@ -1,7 +1,9 @@
-// papcal_cg: integrated clock gate, GCLK = CLK & (EN latched while CLK is low).
-// In synthesis it is the kit's latch-based gate sg13g2_lgcp_1 (the latch closes on
-// the rising edge, so an enable that changes after an edge cannot cut a pulse);
-// in simulation of the RTL it is the same latch and AND written out.
+// ----------------------------------------------------------------------------------------------
+// papcal_cg: integrated clock gate
+// ----------------------------------------------------------------------------------------------
+// GCLK = CLK & (EN latched while CLK is low).
+// Synthesis: the kit's latch-based gate sg13g2_lgcp_1 (an enable that changes after an edge
+// cannot cut a pulse). RTL simulation: the same latch and AND written out.
 module papcal_cg (
     input  logic clk,
     input  logic en,

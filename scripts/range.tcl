@@ -1,8 +1,9 @@
-# range.tcl: the correction range from the range bench's three servo records.
-#   tclsh scripts/range.tcl [DIR]     (DIR defaults to $SIGNOFF_DIR)
-# Reads DIR/servo_o_rest.dat, servo_o_up.dat, servo_o_dn.dat (wells at rest, W1 high / W2 low,
-# W1 low / W2 high), prints each offset and
-#   range_mv = min(|o_up - o_rest|, |o_rest - o_dn|)
+# ----------------------------------------------------------------------------------------------
+# range.tcl: correction range from three servo records
+# ----------------------------------------------------------------------------------------------
+# Usage: tclsh scripts/range.tcl [DIR]     (DIR defaults to $SIGNOFF_DIR)
+# Records: servo_o_rest.dat, servo_o_up.dat (W1 high, W2 low), servo_o_dn.dat (W1 low, W2 high).
+# Prints each offset and range_mv = min(|o_up - o_rest|, |o_rest - o_dn|).
 # A bad or clipped record (scripts/servo.tcl's rules) or a shift of the wrong sign fails: exit 1.
 source [file join [file dirname [info script]] servo.tcl]
 

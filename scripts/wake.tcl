@@ -1,16 +1,13 @@
-# wake.tcl: the wake figure from a run folder of the wake bench (architecture, "How offsets are
-# measured"): PD low to the first READY whose offset lies within 1 mV of the final one.
-#
-# The bench's run.log gives t_pd_ns (PD falls), t_ready1_ns (READY after the wake) and
-# t_ready2_ns (READY after the first refresh), as "name = number" lines. Its servo records give
-# the offset after the first READY (servo_o1.dat), after the first refresh (servo_o2.dat) and
-# after the second refresh (servo_o3.dat, the final value); scripts/servo.tcl reads and checks
-# them.
-#
-#     tclsh scripts/wake.tcl DIR     (no DIR: $SIGNOFF_DIR, as a post script of a signoff bench)
-#
-# prints wake_ns, final_mv (o3), step_mv (|o1 - o3|) and residual_mv (|o3|). A missing or failed time, or a bad
-# record, prints its reason on stderr and no figure, and exits 1.
+# ----------------------------------------------------------------------------------------------
+# wake.tcl: wake time from a wake bench run folder
+# ----------------------------------------------------------------------------------------------
+# Usage: tclsh scripts/wake.tcl DIR     (no DIR: $SIGNOFF_DIR, as a signoff post script)
+# Times from run.log: t_pd_ns, t_ready1_ns, t_ready2_ns ("name = number" lines).
+# Records: servo_o1.dat (after the first READY), servo_o2.dat (after the first refresh),
+# servo_o3.dat (after the second, the final value).
+# wake_ns: PD low to the first READY whose offset is within 1 mV of the final one.
+# Prints wake_ns, final_mv (o3), step_mv (|o1 - o3|), residual_mv (|o3|).
+# A missing or failed time, or a bad record, prints its reason and no figure: exit 1.
 
 source [file join [file dirname [file normalize [info script]]] servo.tcl]
 

@@ -1,8 +1,9 @@
-# papcal_seq_sta.tcl: static timing of the synthesised sequencer, and its SDF for the
-# gate-level bench.  No wires (the block is unplaced): cell delays into pin loads only.
-#
-#   sta -no_splash -exit syn/papcal_seq_sta.tcl     (from the project's root)
-# with LIB (Liberty), NETLIST (gate-level Verilog), SDF (output, may be empty) in the environment.
+# ----------------------------------------------------------------------------------------------
+# papcal_seq_sta.tcl: sequencer static timing and SDF
+# ----------------------------------------------------------------------------------------------
+# Usage: sta -no_splash -exit syn/papcal_seq_sta.tcl     (from the project's root)
+# Environment: LIB (Liberty), NETLIST (gate-level Verilog), SDF (output, may be empty).
+# No wires: the block is unplaced, cell delays into pin loads only.
 
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)

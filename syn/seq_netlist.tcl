@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
-# seq_netlist.tcl: Yosys gate-level Verilog of papcal_seq -> SPICE subcircuit on the kit's
-# standard cells.
-#
-#   tclsh syn/seq_netlist.tcl GATE_LEVEL.v CELLS.spice OUT.sp
-#
-# CELLS.spice is the kit's sg13g2_stdcell.spice: each instance's pins are written in the
-# order of that cell's .subckt line, its power pins VDD/VSS to the subcircuit's VDD/VSS.
-# Constants go to VDD/VSS, assigns join their nets, unconnected outputs get their own node.
-# The cell subcircuits themselves are not written: signoff supplies them.
+# ----------------------------------------------------------------------------------------------
+# seq_netlist.tcl: sequencer gates as a kit-cell subcircuit
+# ----------------------------------------------------------------------------------------------
+# Usage: tclsh syn/seq_netlist.tcl GATE_LEVEL.v CELLS.spice OUT.sp
+# Pin order: each instance's as on that cell's .subckt line in CELLS.spice (the kit's
+# sg13g2_stdcell.spice); power pins on the subcircuit's VDD/VSS.
+# Constants to VDD/VSS, assigns join their nets, unconnected outputs get their own node.
+# The cell subcircuits are not written: signoff supplies them.
 
 set PORTS {CLK PD RST_N CAL_REQ DEC PD_A CLKEN PRESET CAL GEAR READY CAL_ERR}
 set SOURCE rtl/papcal_seq.sv

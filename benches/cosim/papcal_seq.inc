@@ -3,7 +3,8 @@
 * build/seq/papcal_seq_cosim.vvp from the gate-level netlist and the kit's cell models.
 * The gate-level netlist is compiled without SDF, so its cells switch in zero time: the clock gate's
 * delay is not in these benches (the delay bench has the kit's transistor cells for it).
-* d_cosim and the bridges get 1 ps delays (XSPICE defaults to 1 ns, which would shift every edge).
+* The bridges get 1 ps delays and d_cosim 10 ps (XSPICE defaults to 1 ns, which would shift every edge).
+* With d_cosim at 1 ps, runs stopped with 'timestep too small' (doc/notes/bench-timestep-too-small.md).
 * Bridges: inputs sliced at vdd/2 (a 1 uV band, so a slow edge gives no X to the logic), outputs driven rail to rail with 30 ps edges.
 .subckt papcal_seq_dig CLK PD RST_N CAL_REQ DEC PD_A CLKEN PRESET CAL GEAR READY CAL_ERR VDD VSS
 Ain [CLK PD RST_N CAL_REQ DEC] [dclk dpd drst dreq ddec] seq_adc
@@ -11,5 +12,5 @@ Aseq [dclk dpd drst dreq ddec] [dpda dclken dpre dcal dgear drdy derr] seq_dig
 Aout [dpda dclken dpre dcal dgear drdy derr] [PD_A CLKEN PRESET CAL GEAR READY CAL_ERR] seq_dac
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2+1u} rise_delay=1p fall_delay=1p)
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p input_load=1f)
-.model seq_dig d_cosim delay=1p simulation="ivlng" sim_args=["$ROOT/build/seq/papcal_seq_cosim.vvp"]
+.model seq_dig d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/seq/papcal_seq_cosim.vvp"]
 .ends papcal_seq_dig

@@ -16,3 +16,27 @@ Seen, in order:
 
 Open: ss ends +12 mV off VREST (the bias is still settling, see bias-settling.md); the
 kicks on VLOR; the peak current.
+
+## Corners-and-core issue: ss ends 26.6 mV above VREST
+
+Seen (wake ss, schematic, committed pump): the wells end PRESET 26.6 mV above VREST (limit 5).
+A run to 100 ns with the wells, VREST, VLOR and VBN saved: VBN is still rising at PRESET's
+fall (0.466 V at 92 ns against 0.477 V static), VREST overshoots to 1.00 V at 30 ns and comes
+back with tau ~30 ns, and the wells lag the driver's WP by 12 mV.
+
+A static study (papcal_bias with papcal_wellhold, PRESET held 900 ns, schematic) splits off the
+static part: the wells settle on WP, which sits above VREST by 9.9 / 2.4 / -3.5 mV at ss / tt /
+ff. The follower units run at Vds 0.14 V at ss (their drain on the NMOS diode XDP, 0.54 V)
+against the replica MR's 0.50 V, and the replica's sink XMSR sits at Vds = VLOR (0.16 V at ss,
+0.60 V at ff), so the replica's current moves with the corner too.
+
+Attempts (all at ss unless said; none kept):
+1. Follower drains on 2 RU (0.2 V) in place of the diode: static ss +4.8, tt -0.2, ff -4.9 mV;
+   3 RU: +5.9 / +0.6 / -4.2 mV. ff comes nearer its limit and ss stays dynamic-bound.
+2. The pump's VBN filter resistor XRB cut to about 200 ohm: VBN within 1.6 mV at 92 ns, wells
+   still 23.8 mV above VREST at PRESET's fall (VLOR 11 mV off its static value).
+3. Both together: 19.8 mV at PRESET's fall.
+
+Open: the wells need about 60 ns more to settle at ss, or a bias that settles in under 40 ns
+with the pump's filter capacitors on VBN; a replica sink whose Vds follows the unit diode's.
+Row preset_w1/preset_w2 stays in signoff/pending.

@@ -7,6 +7,8 @@ Tcl error or a skipped test counts as failed.
 - `servo.test`: scripts/servo.tcl, the offset of a bench's servo record (design review R9).
 - `wake.test`: scripts/wake.tcl, the wake figure from a run folder of the wake bench.
 - `shift.test`: scripts/shift.tcl, the offset's change between two records (drift, R2's refreshes).
+- `pair.test`: scripts/pair_offset.tcl, the devices of XM1 in a schematic or extracted core, and
+  the deck it writes (tests/cases/pair/, hand-written netlists and decks).
 - `rules.test`: layout/rules.py, the project's LU.b and M1.e/M2.e measure, on the drawn cases
   that tests/cases/gen_rules.py writes into build/ (each case's expected verdict is in the test).
 - `common.tcl`: helpers the test files share (not a test file).

@@ -1,0 +1,60 @@
+# benches: whole-circuit runs stopped with 'timestep too small'
+
+Seen (clean-clone CI of d3f3956): cal_tran at tt stopped in 4 of 6 seeds, seed 2 with
+'trouble with node "ibias"' at 242 ns, seeds 3, 4 and 5 with 'cause unrecorded' and a
+timestep of 2.5e-21 s; refresh10 at tt stopped at 1.846 us. A wake run at tt (a pump variant,
+not kept) stopped at 857 ns at node ibias, one at ff at 1.135 us, cause unrecorded.
+
+## 1. The bias pin
+The benches fed IBIAS from an ideal current source into the bias block's gate node alone.
+The lane's bias line has wire and pad: 100 fF on IBIAS (CIB, in benches/slicer.inc,
+benches/errors.sp and benches/pd_circuit.inc). With it seeds 2, 3 and 5 ran through 690 ns;
+seed 4 still stopped at 286.08 ns.
+
+## 2. d_cosim's delay
+The stops without a node name come at times where no analog source has an edge (seed 4 with
+reltol 5e-4: 26.86 ns, CLK high, the latch at rest). A first guess was d_cosim's own step
+truncation (it cuts an analog step at its output time plus delay/3), so its delay was tried.
+The timestep of 2.5e-21 s equals 1e-11 of the 2 ns maximum step (ngspice's default delmin)
+divided by 8, the cut its transient loop makes after a failed Newton iteration (read in its
+source): repeated Newton failures rather than a breakpoint. With delmin 1e-24 the stop came
+at 1e-21 s, so this reading is not settled; section 3.
+
+Runs of the seed-4 deck (to 300 ns unless said), each one change:
+| change | result |
+|---|---|
+| none | stops at 286.08 ns |
+| reltol 5e-4 | stops at 26.86 ns |
+| abstol 1e-11 | stops at 278 ns |
+| Icarus precision 1 fs (was 1 ps) | stops at 286.08 ns; with reltol 5e-4 at 26.86 ns |
+| delmin 1e-24 | with reltol 5e-4: stops at 26.86 ns (timestep 1e-21) |
+| rshunt 1e12, or xtrtol 4 | runs through |
+| d_cosim delay=10p | runs through 320 ns; with reltol 5e-4 through 40 ns |
+
+The same change on the wake deck that stopped at 857 ns: runs through 900 ns.
+
+Kept: d_cosim delay=10p in benches/cosim/papcal_seq.inc (the bridges keep 1 ps); the
+sequencer's outputs come 9 ps later, still while CLK is low where the bench means them to.
+
+## 3. Not fixed: the stops move, they do not go
+`signoff run signoff/papcal.toml` in the working tree with both changes (extracted core):
+7 of about 26 whole-circuit runs stopped, all 'cause unrecorded' at 2.5e-21 s: wake at tt / ss / ff (1.195 us, 485 ns, 333 ns),
+wake_neg ff (439 ns), refresh10 tt (504 ns), cal_pins_dc tt (889 ns), cal_tran tt seed 2
+(78.7 ns). Each stop repeats at the same time on a rerun of the same deck. Most fall 0.2 to
+0.46 ns after a CLK rise, two just after a fall. At seed 2's stop the latch is idle (CLKEN
+low, in PRESET) and tying the sequencer's DEC input to ground leaves the stop where it is,
+so the decision path into d_cosim is not the cause.
+
+Reruns of the five stopped decks, one change each (the run passes or the time it stops):
+| change | cal_tran s2 | wake ff | wake ss | wake_neg ff | refresh10 tt |
+|---|---|---|---|---|---|
+| none | 78.7 ns | 333 ns | 485 ns | 439 ns | 504 ns |
+| rshunt 1e12 | passes | passes | passes | 180 ns | 496 ns |
+| gmin 1e-15 | passes | passes | passes | passes | passes |
+| xtrtol 4 (was 7) | passes | passes | passes | passes | passes |
+| method trap | passes | passes | passes | passes | 173 ns |
+| itl4 100 | 78.7 ns | not run | not run | not run | not run |
+
+gmin 1e-15 on every whole-circuit deck then stopped wake ff at 1.12 us: each change moves the
+stops and none removes them. xtrtol 4 costs 10-15 % more time and was not run on every deck.
+Open, cause not found; the runs that stop in the README's run stand in signoff/pending.
