@@ -10,8 +10,9 @@ papcal: design review findings
 
 R1-R9 are the first round of the plan's design review, R10-R14 its second round (the plan's
 design review, both tables). C1 and C2 are the project's own round on the plan and the
-specification, by reading. Figures marked CI come from ``signoff run signoff/papcal.toml`` in
-the clean-clone run named in the README's results; ``sim`` marks a single ``signoff sim`` run.
+specification, by reading; C3 and C4 come from this issue's runs and its review. Figures
+marked CI come from ``signoff run signoff/papcal.toml`` in the clean-clone run named in the
+README's results; ``sim`` marks a single ``signoff sim`` run.
 
 2. Findings
 -----------
@@ -33,120 +34,126 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
    * - R1
      - PRESET cannot move the wells to VREST in its window
      - serious
-     - PRESET follower in papcal_wellhold
-     - wake: preset_w1_mv, preset_w2_mv (rows preset_w1, preset_w2, at most 5 mV)
-     - 3.88 / 9.75 / 4.52 mV at tt / ss / ff, CI
-     - ss misses: the bias settles after PRESET at ss (doc/notes/bias-settling.md); pending
+     - PRESET follower in papcal_wellhold; VBN start-up boost in papcal_bias
+     - wake: preset_w1_mv, preset_w2_mv (rows preset_w1, preset_w2, at most 5 mV); blk_hold prints the same at block level
+     - no value in CI (the wake bench stops, C3); blk_hold 2.37 / 12.3 / -3.69 mV at tt / ss / ff, CI; wake on the schematic at ss 26.6 mV (sim)
+     - ss misses; three attempts in doc/notes/wellhold-preset.md; pending
    * - R2
      - the CAL short shorts nothing; the lane's differential is calibrated into the wells
      - serious
      - series switches and CAL join in papcal_preamp
-     - cal_pins: a refresh with +-50 mV PRBS7 on the pins, one with a static 10 mV (rows
-       pins_prbs, pins_static, at most 0.2 mV, tt)
-     - 0.011 mV (PRBS7, whose 72 bits average -9.7 mV) and 0.088 mV (static) at tt, CI
-     - met at tt
+     - cal_pins: a refresh with +-50 mV PRBS7 on the pins, one with a static 10 mV (rows pins_prbs, pins_static, at most 0.2 mV, tt)
+     - 0.0398 mV (PRBS7), CI; static: no value in CI (cal_pins_dc stops, C3), 0.122 mV in a run with gmin 1e-15 (sim)
+     - pins_prbs met; pins_static pending
    * - R3
      - limit cycle larger than the agreement limit
      - serious
      - two gears in papcal_seq and papcal_pump
      - wake prints dw_pp_mv, W1 - W2 peak to peak over the 16 fine cycles before READY
-     - 2.02 / 5.65 / 3.41 mV of W1 - W2 at tt / ss / ff, CI (about 0.14-0.4 mV at the input)
+     - no value in CI (the wake bench stops, C3)
      - printed, no bound; the agreement row comes with the model (pending ``model``)
    * - R4
      - the wells' common mode walks
      - serious
-     - common-mode loop in papcal_pump
-     - wake: row well_cm at READY; refresh10: a wake and ten refreshes, row well_cm_refresh
-       (largest of the eleven READYs, at most 20 mV, tt)
-     - at READY 65.5 / 10.7 / 18.5 mV at tt / ss / ff; over ten refreshes 270.1 mV at tt, growing each refresh, CI
-     - tt misses both rows: both wells fall in the fine gear (doc/notes/pump-cm-fine-gear.md); pending
+     - common-mode loop in papcal_pump (two pairs, drains crossed)
+     - wake: row well_cm at READY; refresh10: row well_cm_refresh over a wake and ten refreshes (at most 20 mV)
+     - no value in CI (wake and refresh10 stop, C3); at ss 0.04 mV on the schematic (sim)
+     - pending
    * - R5
      - power-down waits for a clock that may be stopped
      - serious
-     - PD asserts PD_A asynchronously in papcal_seq
+     - PD asserts PD_A asynchronously in papcal_seq; every node has a DC path in PD
      - pd (CLK stopped before PD), pd_run (CLK running): rows pd_current, pd_clock_running
-     - 0.109 uA (CLK stopped), 0.110 uA (CLK running), tt 85 C, CI
+     - 0.296 uA (CLK stopped), 0.419 uA (CLK running), tt 85 C, CI
      - met
    * - R6
      - READY was only a timer
      - serious
-     - one packet a clock edge; convergence check and sticky CAL_ERR in papcal_seq
-     - tests/seq (CAL_ERR cases on the RTL and the gates); calerr: +100 mV bench offset, CLK
-       stopped high and low for 100 ns in the coarse phase (rows cal_err_beyond,
-       clk_stop_high, clk_stop_low, every corner)
-     - tests/seq 243 checks each on the RTL and the gates, 0 failed; CAL_ERR 1 at tt, ss and ff; wells moved 0.46 / 0.24 / 0.60 mV (CLK high) and 0.20 / 0.18 / 0.26 mV (CLK low) at tt / ss / ff, CI
-     - met; +60 mV gave CAL_ERR 0 at ff (the low well passes VLO there), so the bench uses +100 mV
+     - one packet a clock edge, started by a completed decision; convergence check and sticky CAL_ERR in papcal_seq
+     - tests/seq (CAL_ERR cases on the RTL and the gates); calerr: +100 mV bench offset, CLK stopped high and low for 100 ns in the coarse phase (rows cal_err_beyond, clk_stop_high, clk_stop_low)
+     - tests/seq 243 checks each on the RTL and the gates, 0 failed; CAL_ERR 1 at tt, ss and ff; wells moved 0.362 / 0.331 / 0.394 mV (CLK high) and 0.192 / 0.175 / 0.174 mV (CLK low) at tt / ss / ff, CI
+     - met
    * - R7
      - hold-leakage budget too low
      - serious
      - even-finger loads, source inside; hold caps 4.5 pF
-     - drift (a slicer with a well near VLO and one with no offset, ff); rows drift,
-       drift_well_near_vlo
-     - drift 1.92 mV, low well 53.0 mV below VLO, no-offset drift 0.08 mV, ff, CI
-     - misses: soft floor of the down pump (doc/notes/drift-well-below-vlo.md); pending
+     - drift (one well near VLO) and drift_zero (no bench offset), ff; rows drift, drift_well_near_vlo, drift_zero
+     - drift 4.53 mV, low well 1.73 mV from VLO, no-offset drift 1.70 mV, ff, CI
+     - drift and drift_zero miss (R10's leakage); pending
    * - R8
      - Pelgrom per device, not per pair
      - moderate
      - input pair W*L = 5 um^2 a device
-     - noise prints cin_ff (row cin, at most 80 fF); offset_raw rows
-     - cin 43.6 / 44.4 / 43.9 fF at tt / ss / ff; raw sigma 6.29 mV at ff, none at ss (two seeds do not settle), CI
-     - cin met; goal at ss pending
+     - noise prints cin_ff (row cin, at most 80 fF); offset_raw rows and goals
+     - cin 49.97-50.65 fF; raw sigma 5.25 mV (ss), 5.19 mV (ff) on the extracted core; range / 3 sigma 1.82 (ss), 2.47 (ff), CI
+     - met
    * - R9
      - the offset servo could not reach a 3 sigma die
      - serious
      - two-rate servo, benches/servo.inc
      - scripts/servo.tcl fails a record at its rail; tests/tcl/servo.test with clipped records
-     - `tclsh tests/all.tcl`: 71 passed, 0 failed, CI
+     - `tclsh tests/all.tcl`: 102 passed, 0 failed, CI
      - met
    * - R10
      - hold leakage budgeted at the bottom of the well range only
      - serious
-     - switches on the wells stacked or held at Vsg < 0
-     - blk_leak swept over the well range at ff; drift printing each well's change
-     - not built
-     - pending ``R10``
+     - switches on the wells stacked or held at Vsg < 0; guards in hold
+     - blk_leak: seven points from VDD-0.425 V to VDD at ff (row hold_leak, at most 200 pA); drift prints each well's change
+     - 2737 pA into a well at VDD, about 1 nA out from VDD-0.425 to VDD-0.1 V, ff, CI; in drift W1 lost 45.1 mV, W2 gained 7.3 mV
+     - misses; not located (doc/notes/wellhold-hold-leakage.md); pending
    * - R11
      - the packet fires on the latch's common-mode plateau
      - serious
-     - completion read as a difference with skewed thresholds
-     - pump block bench with SP = SN at 0.45-0.6 V (row completion)
-     - not built
-     - pending ``R11``
+     - completion read as SP - SN (a threshold above the plateau) in papcal_pump
+     - completion: SP = SN held at 0.45-0.60 V through CLKL high, coarse and fine (rows completion, completion_packets)
+     - no well switch on in 80 plateau cycles (0 ns) at tt, ss and ff; each well moved 0.111-0.114 mV in common mode, W1 - W2 at most 0.001 mV, CI
+     - completion_packets met; completion misses on common mode alone; pending
    * - R12
      - the power bench with the sequencer on transistor cells runs past CI's time
      - moderate
-     - the transistor-cell part starts in READY
-     - power with the sequencer's current
-     - not built
-     - pending ``R12`` and ``seq-idle-power``
+     - the transistor-cell part starts in READY (.ic from benches/seq_ready_ic.tcl)
+     - power with the sequencer's own current (rows power, power_in_ready)
+     - 0.300 mW at tt, the bench in READY throughout, CI
+     - met
    * - R13
      - the pump's discharge uses up VLO's +-25 mV
      - moderate
-     - VLO budgeted with the pump running
-     - blk_hold: VLO with the pump running, tt, ss, ff
-     - not built
-     - pending ``R13``
+     - the down path ends on VLO through the floor comparators (hard floor)
+     - blk_hold: VDD - VLO with 35 uA down packets every cycle (rows vlo_pump, vlo_pump_peak, 0.375-0.425 V)
+     - 0.382 / 0.386 / 0.369 V averaged, 0.379 / 0.383 / 0.366 V at the peak, tt / ss / ff, CI
+     - ff misses; pending
    * - R14
      - rows the plan calls locked were not in the lock
      - moderate
      - the lock holds errors_tt, errors, stability, seq_bench and the flow's rows
      - signoff's lock comparison
-     - ``signoff lock``: LOCK PASS; errors and errors_tt are the locked rows now
+     - ``signoff lock``: LOCK PASS (working tree; the clean clone has no lock to compare)
      - met; stability and flow_* pending
    * - C1
-     - the wake bench had no offset to remove: a loop too slow for the range still reports a
-       quick wake
+     - the wake bench had no offset to remove: a loop too slow for the range still reports a quick wake
      - serious
-     - a bench offset inside the input short (XM1 delvto, by alter)
-     - wake (+15 mV) and wake_neg (-15 mV): rows residual, residual_neg (at most 1 mV),
-       cal_err_wake, cal_err_wake_neg, wake, wake_neg
-     - residual 0.029 / 2.53 / 0.067 mV (+15 mV) and 0.038 / 1.73 / -0.038 mV (-15 mV) at tt / ss / ff; CAL_ERR 0; READY at 402.5 ns, CI
-     - ss misses both residual rows; pending
+     - a bench offset inside the input short (XM1 delvto), set on the extracted core by scripts/pair_offset.tcl
+     - wake (+15 mV) and wake_neg (-15 mV): rows residual, residual_neg (at most 1 mV), cal_err_wake, cal_err_wake_neg, wake, wake_neg
+     - wake_neg at tt / ss: READY 402.5 ns, residual 0.338 / 0.238 mV, CAL_ERR 0, CI; wake and wake_neg at ff: no value (C3)
+     - pending where no value
    * - C2
      - CAL_REQ was neither a level nor an edge
      - moderate
      - a synchronised rising edge while READY starts one refresh; a held level starts nothing
-     - tests/seq: a request held past READY, a second after CAL_REQ fell, on the RTL and the
-       gates (row seq_bench)
+     - tests/seq: a request held past READY, a second after CAL_REQ fell, on the RTL and the gates (row seq_bench)
      - seq_bench failures = 0, CI
+     - met
+   * - C3
+     - whole-circuit runs stop with 'timestep too small', cause unrecorded
+     - serious
+     - none found: bias-pin capacitance and d_cosim's delay moved the stops (doc/notes/bench-timestep-too-small.md)
+     - every whole-circuit bench; a stopped run gives no value and fails its rows
+     - 7 of about 26 whole-circuit runs stop (wake at tt, ss, ff; wake_neg ff; refresh10 tt; cal_pins_dc tt; cal_tran seed 2), CI
+     - open; their rows pending
+   * - C4
+     - the latch decided too late at ss and the pump did not wait for it (this issue's review)
+     - serious
+     - double-tail latch with its own clock gate; packets start on a completed decision
+     - delay on the extracted core (row delay); blk_latch; memory (rows memory, memory_pre)
+     - delay 348.5 / 465.4 / 306.9 ps at tt / ss / ff (was 1191 ps at ss); memory -0.052 mV at ss, CI
      - met

@@ -8,116 +8,143 @@ the input offset is gone; then the wells hold, and the lane re-runs a short refr
 100 us (analog adaptive body bias, after "An Analog On-Chip Adaptive Body Bias Calibration for
 Reducing Mismatches in Transistor Pairs", section 4.1, with the slicer's own latch as comparator).
 
-This is a first cut: every block is transistors on the kit and the whole slicer wakes, calibrates
-and slices at the typical corner; several rows are not met yet and stand in `signoff/pending`.
+Every block is transistors on the kit. The core (preamp and latch) is drawn by a KLayout
+script and signed off extracted; the whole slicer runs on the extracted core. Several rows are
+not met yet, and several whole-circuit benches stop in ngspice before their end: both stand in
+`signoff/pending`.
+
+The blocks and their signals:
 
 ```
- INP ─[S]─┐           papcal_core                             papcal_srlatch
- INN ─[S]─┤ CAL: gates joined ┌──────────────┐ OUTP/OUTN ┌───────────┐ SP/SN ┌──────┐── DOUT, DOUTB
-          │ at the pins' CM   │ papcal_preamp├──────────►│ strongarm ├──────►│  SR  │
-          └──────────────────►└──▲────────▲──┘           └─────▲─────┘       └──┬───┘
-                              W1 │     W2 │  (n-wells of the loads)  CLKL      │ decision, one
-         ┌───────────────────────┴────────┴─┐     ┌─────────────────────────┐  │ packet a cycle
-         │ papcal_wellhold: cap_cmim to VDD, │◄────┤ papcal_pump: shared     │◄─┘ (only while CAL)
-         │ VLO clamp, PRESET follower        │ VLO │ tail, GEAR, CM loop     │
-         └────────────────▲──────────────────┘     └───────────▲─────────────┘
- IBIAS ─► papcal_bias: VBN, VREST=VDD-0.2 V, clamp references ──┘ (all off while PD_A)
- CLK, PD, RST_N, CAL_REQ ─► papcal_seq (SystemVerilog on sg13g2_stdcell)
-                            ─► PD_A, CLKL (gated latch clock), PRESET, CAL, GEAR, READY, CAL_ERR
+ INP, INN ─► papcal_core (drawn): preamp, its loads in wells W1, W2 ─► latch ─► SP, SN
+             the latch's own clock gate: CLKL = CLK & CLKEN
+ SP, SN ─► papcal_srlatch ─► DOUT, DOUTB
+ SP, SN, CLKL ─► papcal_pump (completion read as SP - SN, GEAR, common-mode loop,
+                 floor on VLO) ─► W1, W2, one packet a cycle while CAL
+ papcal_wellhold: W1, W2 on cap_cmim to VDD, the VLO clamp, the PRESET follower
+ IBIAS ─► papcal_bias ─► VBN, VREST = VDD - 0.2 V, VLOR (all off while PD_A)
+ CLK, PD, RST_N, CAL_REQ, DOUT ─► papcal_seq ─► PD_A, CLKEN, PRESET, CAL, GEAR, READY, CAL_ERR
 ```
 
 ## 1. Results
 
 Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
-cc03c5d on 2026-12-24 (verdict SIGNOFF OPEN: every failure listed in `signoff/pending`), on the
-schematic; the core is not drawn yet, so nothing is extracted. tt = 1.2 V 27 C, ss = 1.08 V -20 C,
-ff = 1.32 V 85 C.
+e7fa73a on 2026-12-24 (verdict SIGNOFF OPEN: every failure listed in `signoff/pending`; rc 0). The core (preamp and latch) is extracted from its
+drawn layout in every bench; the other blocks are schematics. tt = 1.2 V 27 C, ss = 1.08 V
+-20 C, ff = 1.32 V 85 C. "no value" marks a run that stopped with ngspice's 'timestep too small'
+(design review C3, doc/notes/bench-timestep-too-small.md).
 
-The table below gives each row's figure at each corner. A figure that misses its limit is listed
-in `signoff/pending`.
+The table below gives each row's figure at each corner. A figure that misses its limit, and a
+row with no value, is listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 639 | 1191 | 451 | ss misses |
-| range, smaller direction (mV) | >= 15 | | 41.0 | 42.7 | met |
-| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | | no figure: seeds 16 and 28 do not settle | 6.29; 2.26 | ss goal pending |
-| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| drift over 100 us, clock stopped, one well near VLO (mV) | <= 1 | | | 1.92 | misses |
-| drift, no bench offset (mV) | <= 1 | | | 0.08 | met |
-| low well's distance below VLO before the drift (mV) | <= 10 | | | 53.0 | misses |
-| active power, 500 MHz (mW) | <= 0.8 | 0.252 | | | met, sequencer not in it |
-| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.109 / 0.110 | | | met |
-| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.533 | 0.489 | 0.587 | met |
-| input capacitance (fF) | <= 80 | 43.6 | 44.4 | 43.9 | met |
+| delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 348.5 | 465.4 | 306.9 | met |
+| range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
+| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | | 5.25; 1.82 | 5.19; 2.47 | met |
+| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | no value | no value | no value | pending |
+| offset left after +15 mV in the short (mV) | <= 1 | no value | no value | no value | pending |
+| READY after the wake, -15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | no value | pending at ff |
+| offset left after -15 mV in the short (mV) | +-1 | 0.338 | 0.238 | no value | pending at ff |
+| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | -0.138 ... 0.138, seed 2 no value | | | pending |
+| drift over 100 us, clock stopped, one well near VLO (mV) | <= 1 | | | 4.53 | misses |
+| low well's distance from VLO before the drift (mV) | <= 10 | | | 1.73 | met |
+| drift, no bench offset (mV) | <= 1 | | | 1.70 | misses |
+| hold leakage into a well, VDD-0.425 V to VDD (pA) | <= 200 | | | 2737 | misses |
+| active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.300 | | | met |
+| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.296 / 0.419 | | | met |
+| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.511 | 0.473 | 0.559 | met |
+| input capacitance (fF) | <= 80 | 49.97 | 50.65 | 50.11 | met |
 | bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | 0 | 0 | met |
 | sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
-| offset left after +15 mV in the short (mV) | <= 1 | 0.029 | 2.53 | 0.067 | ss misses |
-| offset left after -15 mV in the short, after the wake (mV) | +-1 | 0.038 | 1.73 | -0.038 | ss misses |
-| READY after the wake, -15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| CAL_ERR after the wake, +15 / -15 mV | 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| wells at the end of PRESET vs VREST (mV) | <= 5 | 3.88 | 9.75 | 4.52 | ss misses |
-| wells' common mode at READY vs VREST (mV) | <= 20 | 65.5 | 10.7 | 18.5 | tt misses |
-| largest common mode over a wake and ten refreshes (mV) | <= 20 | 270.1 | | | misses |
-| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.011 / 0.088 | | | met |
+| memory: threshold after a 1 against after a 0 (mV) | +-0.2 | -0.050 | -0.052 | -0.00003 | met |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | no value | no value | no value | pending |
+| wells' common mode at READY vs VREST (mV) | <= 20 | no value | no value | no value | pending |
+| largest common mode over a wake and ten refreshes (mV) | <= 20 | no value | | | pending |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.040 / no value | | | pending (static) |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
-| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.46 / 0.20 | 0.24 / 0.18 | 0.60 / 0.26 | met |
+| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.362 / 0.192 | 0.331 / 0.175 | 0.394 / 0.174 | met |
+| either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV) | <= 0.02 | 0.111 | 0.114 | 0.111 | misses (common mode) |
+| well switches on during those cycles (ns) | 0 | 0 | 0 | 0 | met |
+| VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.382 / 0.379 | 0.386 / 0.383 | 0.369 / 0.366 | ff misses |
 | calibrated offset sigma, model (mV) | <= 2 | | | | model not built |
 | model against transistors (mV) | <= 0.6 | | | | not built |
 | phase margin of the feedback amplifiers (deg) | >= 45 | | | | bench not built |
 | sequencer through the OpenROAD flow: violations, slack | 0, >= 0 | | | | not built |
 
+The drawn core alone (`signoff run signoff/papcal_core.toml`, same run): SIGNOFF PASS: DRC clean, LVS matched, the
+row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
+
+![papcal_core layout](doc/papcal_core.png)
+
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
-inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by pd_current).
-Both were caught in the run named above (faults: 2 of 2). The whole of that run took 60 minutes
-on 8 cores.
+inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by
+pd_current), both caught in the run named above (faults: 2 of 2). One planted layout fault, the well of a load shorted to its tie
+(tests/faults/well_short_of_tie.patch), is caught by the core's sign-off. The whole of `.ci/run`
+took 50 minutes on 8 cores.
 
 ## 2. Bench times
 
-The table below gives each bench's simulated time and its time at one corner, from the same run
-(signoff's run logs, one thread a run, eight runs at once on eight cores).
+The table below gives each bench's simulated time and its minutes at one corner, from the same
+run (signoff's run folders, one thread a run, eight runs at once on eight cores). A run that
+stopped gives the time to its stop.
 
 | bench | what it runs | simulated | corners | minutes a corner |
 |---|---|---|---|---|
-| wake | wake, two refreshes, three servo windows | 1.75 us | tt ss ff | 15.1 / 11.7 / 14.4 |
-| wake_neg | wake, one servo window | 0.69 us | tt ss ff | 12.0 / 9.0 / 11.5 |
-| errors (and power at tt) | wake, 127 bits of PRBS7 | 0.76 us | tt ss ff | 12.1 / 10.3 / 12.2 |
-| refresh10 | wake and ten refreshes | 1.87 us | tt | 17.5 |
-| cal_pins, cal_pins_dc | wake, a refresh with pin signal, two servo windows | 1.10 us | tt | 18.2, 17.8 |
-| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 10.3 / 9.3 / 11.0 |
-| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 14.9, 15.2 |
-| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.3, 5.6 |
-| range | core and SR latch, three servo windows | 1.0 us | ss ff | 2.7 / 3.0 |
-| offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | about 1 a seed |
-| delay | clock gate, core and SR latch | 0.11 us | tt ss ff | 0.4 |
+| wake | wake, two refreshes, three servo windows | 1.75 us | tt ss ff | 10.6 / 3.9 / 3.0 (all stopped) |
+| wake_neg | wake, one servo window | 0.69 us | tt ss ff | 6.6 / 6.0 / 4.4 (ff stopped) |
+| errors | wake, 127 bits of PRBS7 | 0.76 us | tt ss ff | 6.7 / 5.8 / 6.8 |
+| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | 6.5 |
+| refresh10 | wake and ten refreshes | 1.87 us | tt | 3.9 (stopped) |
+| cal_pins, cal_pins_dc | wake, a refresh with pin signal, two servo windows | 1.10 us | tt | 9.1, 7.8 (stopped) |
+| cal_tran | wake, one servo window, 6 seeds | 0.69 us | tt | 6.0-6.7 a seed (seed 2 stopped) |
+| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 4.1 / 3.5 / 4.0 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 8.1, 7.5 |
+| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | 3.3 / 3.0 / 3.6 |
+| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 2.5, 2.5 |
+| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | 6.4 / 6.5 / 6.2 |
+| blk_leak | bias, wellhold and pump, seven hold points | 2.2 us | ff | 8.4 |
+| blk_hold | bias and wellhold, PRESET and VLO | 0.6 us | tt ss ff | 0.5 / 0.6 / 0.6 |
+| range | core and SR latch, three servo windows | 1.0 us | ss ff | 5.4 / 5.9 |
+| offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | about 2 a seed |
+| delay | clock gate, core and SR latch | 0.11 us | tt ss ff | 0.5 |
 | noise | .noise and .ac of the preamp | | tt ss ff | under 0.1 |
 | seq_bench | RTL and gates in Icarus | | | under 1 |
 
 ## 3. Set-up
 
     make sim CORNER=tt     # the whole slicer wakes, calibrates and slices PRBS7 at +-10 mV, 500 MHz
-    make test              # the Tcl tests, the sequencer's bench and `signoff run` (what CI runs)
+    make test              # layout, the Tcl tests, the sequencer's bench and both sign-offs (what CI runs)
 
 `make test` needs `signoff`, the sign-off command of this machine (`signoff help`): it judges
-every row of the specification over corners and mismatch. Its last line is the verdict, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. Also needed: ngspice 45 with XSPICE and Icarus Verilog's libvvp (d_cosim), Icarus
-Verilog, Yosys with read_slang, OpenSTA (`sta`), tclsh with tcllib, and the IHP SG13G2 kit under
-`PDK_ROOT`.
+every row of the specification over corners and mismatch, on the extracted core. Its last line
+is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`. Also needed: ngspice 45 with XSPICE and Icarus Verilog's
+libvvp (d_cosim), Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), KLayout (`klayout`,
+and a Python with the klayout module in `PYTHON_EXE`), tclsh with tcllib, and the IHP SG13G2
+kit under `PDK_ROOT`.
 
-Other targets: `make wake CORNER=ss` (PD falls, calibration runs, READY rises, two refreshes);
-`make seq-test`, `make seq-netlist`, `make seq-sta` (the sequencer); `make layout`, `make model`
-and `make offset-hist` are not built yet. One bench at one corner:
-`signoff sim signoff/papcal.toml BENCH --corner tt`.
+Other targets: `make layout` (the drawn core into build/papcal_core.gds, then the project's
+LU.b and M1.e/M2.e measure); `make wake CORNER=ss` (PD falls, calibration runs, READY rises,
+two refreshes); `make seq-test`, `make seq-netlist`, `make seq-sta` (the sequencer). `make
+model` and `make offset-hist` are not built yet. One bench at one corner:
+`signoff sim signoff/papcal.toml BENCH --corner tt` (add `--schematic` for the core's
+schematic).
 
 ## 4. Layout of the project
 
 - `cells/`: one block a file, hand-written SPICE (`papcal.sp` is the level above the leaves);
   `cells/papcal_seq.sp` is generated from `rtl/papcal_seq.sv` by `syn/seq_netlist.tcl`.
+- `layout/`: `papcal_core.py`, the KLayout script of the drawn core (preamp and latch);
+  `rules.py`, the project's measure of two kit rules (LU.b, M1.e/M2.e).
 - `rtl/`, `syn/`, `tests/seq/`: the sequencer, its synthesis and its SystemVerilog bench.
-- `benches/`: one plain ngspice deck a row (and block benches `blk_*.sp`); `benches/servo.inc`
-  is the offset servo, bench equipment; `benches/cosim/` puts the synthesised sequencer in d_cosim;
-  `*.inc` decks shared by two benches (wake and wake_neg, drift and drift_zero).
-- `scripts/`: Tcl measurement scripts, tested by `tests/tcl/` with cases in `tests/cases/`.
-- `signoff/`: `papcal.limits.toml` (locked copy), `papcal.toml`, `pending`.
+- `benches/`: one plain ngspice deck a row, block benches `blk_*.sp` and `completion.sp`;
+  `benches/servo.inc` is the offset servo, bench equipment; `benches/cosim/` puts the
+  synthesised sequencer in d_cosim; `*.inc` decks shared by two benches.
+- `scripts/`: Tcl measurement scripts and `pair_offset.tcl` (puts a bench offset on XM1 in a
+  schematic or extracted core), tested by `tests/tcl/` with cases in `tests/cases/`.
+- `signoff/`: `papcal.limits.toml` (locked copy), `papcal.toml` (the slicer),
+  `papcal_core.toml` (the drawn core alone), `crossings.toml` (outside CI), `pending`.
+- `tests/faults/`: planted faults, patches that signoff applies to a copy.
 - `doc/design_review.rst`: the design reviews' findings and the test of each;
-  `doc/notes/`: each design failure met, with its cause and fix.
+  `doc/notes/`: each design failure met, with its cause and fix; `doc/papcal_core.png`.
