@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------------------------
 * drift.sp: hold drift, one well near VLO
 * ----------------------------------------------------------------------------------------------
-* Bench offset 37 mV: the fast corner's range is 38.4 mV (range bench, W2 at VLO), so the loop
-* ends with W2 about 7 mV above VLO. At 38 mV both wells reached their limits and it slewed.
+* Bench offset 37 mV, under the fast corner's 38.4 mV range (range bench, W2 at VLO).
+* CI run of e7fa73a: W2 1.7 mV from VLO, offset -1.28 mV before the stop (the loop at its edge).
+* At 38 mV both wells reached their limits and the servo slewed.
 .param voff=37m
 .include benches/drift.inc
 .end
