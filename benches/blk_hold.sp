@@ -11,7 +11,9 @@ vpd pd 0 pwl(0 {vdd} 100n {vdd} 100.03n 0)
 vpr pr 0 pwl(0 0 100n 0 100.03n {vdd} 180n {vdd} 180.03n 0)
 iib vdd ibias pwl(0 0 100n 0 100.03n 10u)
 xb vdd 0 ibias pd vbn vrest vlor papcal_bias
-xh vdd vssw w1 w2 vlo vrest vlor pr pd papcal_wellhold
+* CAL from the PRESET fall, as the sequencer gives it: the packets come while CAL
+vcal cal 0 pwl(0 0 180n 0 180.03n {vdd})
+xh vdd vssw w1 w2 vlo vrest vlor pr pd cal papcal_wellhold
 cw1 w1 vdd 0.3p
 cw2 w2 vdd 0.3p
 * VBN load of the other blocks (as in blk_bias)

@@ -33,7 +33,7 @@ bsn sn 0 v = v(on)*(v(dd) > 0.5 ? v(pl)*(1 - v(go)) : v(pl) + ({vdd} - v(pl))*v(
 * pump's VREST pin: offset by segment
 bvr vrp 0 v = v(vrest) + ((v(kk) >= 0 && v(kk) < 20) || (v(kk) >= 60 && v(kk) < 80) ? -0.06 : 0) + ((v(kk) >= 20 && v(kk) < 40) || (v(kk) >= 80 && v(kk) < 100) ? 0.06 : 0)
 xb vdd 0 ibias pd vbn vrest vlor papcal_bias
-xh vdd 0 w1 w2 vlo vrest vlor pr pd papcal_wellhold
+xh vdd 0 w1 w2 vlo vrest vlor pr pd cal papcal_wellhold
 xp vdd 0 sp sn clkl cal gear pd vbn vrp w1 w2 vlo papcal_pump
 cw1 w1 vdd 0.3p
 cw2 w2 vdd 0.3p

@@ -34,7 +34,7 @@ bsn sn 0 v = v(on)*v(pl)
 * well switches on: up gates low, down gates high
 bsw sw 0 v = (v(xp.gu1) < {vdd/2} ? 1 : 0) + (v(xp.gu2) < {vdd/2} ? 1 : 0) + (v(xp.gd1) > {vdd/2} ? 1 : 0) + (v(xp.gd2) > {vdd/2} ? 1 : 0)
 xb vdd 0 ibias pd vbn vrest vlor papcal_bias
-xh vdd 0 w1 w2 vlo vrest vlor pr pd papcal_wellhold
+xh vdd 0 w1 w2 vlo vrest vlor pr pd cal papcal_wellhold
 xp vdd 0 sp sn clkl cal gear pd vbn vrest w1 w2 vlo papcal_pump
 cw1 w1 vdd 0.3p
 cw2 w2 vdd 0.3p

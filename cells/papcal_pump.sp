@@ -62,25 +62,31 @@ XSR VDD VSS QB z2 Q papcal_pump_nand2
 * ---- guard follower: OUT = IN, runs while ON is high (hold only)
 * Two stages: the output PMOS reaches VDD with stage 1 still balanced (a 5T follower
 * cannot: its mirror goes triode near VDD, >100 mV off).
-* Stage-2 density equals the mirror diode's (6.4 x the current, 6.4 x W/L): the two
-* mirror halves see the same Vds, no systematic offset.
+* Stage-2 density about 1/3 of the mirror diode's: systematic offset ~0.5 mV at ff.
 .subckt papcal_pump_guard VDD VSS IN OUT ON VB
 XIO onb ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XIN onb ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* pair w=4u l=2u in weak inversion: gate tunnelling from IN a few pA
-XGA o1m OUT t VSS sg13_lv_nmos w=4u l=2u
-XGB o1 IN t VSS sg13_lv_nmos w=4u l=2u
-XGM o1m o1m VDD VDD sg13_lv_pmos w=2u l=2u
-XGD o1 o1m VDD VDD sg13_lv_pmos w=2u l=2u
+* pair w=0.5u l=16u: 8 um^2 as before (sigma ~1.8 mV), Vgs ~0.36 V in weak inversion, so
+* with IN at VDD the tail sits low enough for o1 to turn XGO on (w=4u l=2u: 49 mV short)
+XGA o1m OUT t VSS sg13_lv_nmos w=0.5u l=16u
+XGB o1 IN t VSS sg13_lv_nmos w=0.5u l=16u
+* mirror w=8u l=2u: Vsg ~0.19 V, XGB keeps ~4 UT of Vds at IN = VDD
+XGM o1m o1m VDD VDD sg13_lv_pmos w=8u l=2u
+XGD o1 o1m VDD VDD sg13_lv_pmos w=8u l=2u
 * tail ~1/80 of a VBN unit
 XGT t VB tt VSS sg13_lv_nmos w=0.5u l=20u
 XGTS tt ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGO OUT o1 VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-* sink ~1/13 of a unit: above the source switch's leak into OUT at ff (~10 nA)
-XGK OUT VB gk VSS sg13_lv_nmos w=1.5u l=10u
+XGO OUT o1 VDD VDD sg13_lv_pmos w=32u l=2u ng=4
+* sink ~1/130 of a unit (~0.1 uA at ff): at IN = VDD XGO sources it in triode, and the
+* output falls short by about its current times XGO's on-resistance (1/40: 12 mV); still
+* 10 x the up switch's leak into OUT at ff (~10 nA)
+XGK OUT VB gk VSS sg13_lv_nmos w=0.3u l=20u
 XGKS gk ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGP o1 onb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCC OUT o1 cap_cmim w=6u l=6u
+* o1 to VDD while off: gate on ON (on onb it held XGO off in hold, and the guard never ran)
+XGP o1 ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* Miller ~0.7 pF: o1 carries XGO's 0.2 pF and OUT ~0.1 pF, so stage 2's pole sits at a few
+* MHz on the small sink; unity gain ~0.3 MHz (54 fF: 6-10 deg, row stability)
+XCC OUT o1 cap_cmim w=22u l=22u
 .ends papcal_pump_guard
 
 .subckt papcal_pump VDD VSS SP SN CLKL CAL GEAR PD_A VBN VREST W1 W2 VLO

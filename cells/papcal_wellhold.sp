@@ -4,35 +4,46 @@
 
 * ---- guard follower: OUT = IN, runs while ON is high (hold only)
 * Two stages: the output PMOS reaches VDD with stage 1 still balanced.
-* Stage-2 density equals the mirror diode's, so the mirror halves see the same Vds.
+* Sizes as papcal_pump_guard.
 .subckt papcal_wellhold_guard VDD VSS IN OUT ON VB
 XIO onb ON VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XIN onb ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* pair in weak inversion: gate tunnelling from IN a few pA
-XGA o1m OUT t VSS sg13_lv_nmos w=4u l=2u
-XGB o1 IN t VSS sg13_lv_nmos w=4u l=2u
-XGM o1m o1m VDD VDD sg13_lv_pmos w=2u l=2u
-XGD o1 o1m VDD VDD sg13_lv_pmos w=2u l=2u
+* pair w=0.5u l=16u: 8 um^2 as before (sigma ~1.8 mV), Vgs ~0.36 V in weak inversion, so
+* with IN at VDD the tail sits low enough for o1 to turn XGO on (w=4u l=2u: 49 mV short)
+XGA o1m OUT t VSS sg13_lv_nmos w=0.5u l=16u
+XGB o1 IN t VSS sg13_lv_nmos w=0.5u l=16u
+* mirror w=8u l=2u: Vsg ~0.19 V, XGB keeps ~4 UT of Vds at IN = VDD
+XGM o1m o1m VDD VDD sg13_lv_pmos w=8u l=2u
+XGD o1 o1m VDD VDD sg13_lv_pmos w=8u l=2u
+* tail ~1/80 of a VBN unit
 XGT t VB tt VSS sg13_lv_nmos w=0.5u l=20u
 XGTS tt ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGO OUT o1 VDD VDD sg13_lv_pmos w=12u l=2u ng=2
-XGK OUT VB gk VSS sg13_lv_nmos w=1.5u l=10u
+XGO OUT o1 VDD VDD sg13_lv_pmos w=32u l=2u ng=4
+* sink ~1/130 of a unit (~0.1 uA at ff): at IN = VDD XGO sources it in triode, and the
+* output falls short by about its current times XGO's on-resistance (1/40: 12 mV)
+XGK OUT VB gk VSS sg13_lv_nmos w=0.3u l=20u
 XGKS gk ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGP o1 onb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCC OUT o1 cap_cmim w=6u l=6u
+* o1 to VDD while off: gate on ON (on onb it held XGO off in hold, and the guard never ran)
+XGP o1 ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* Miller ~0.7 pF: o1 carries XGO's 0.2 pF and OUT ~0.1 pF, so stage 2's pole sits at a few
+* MHz on the small sink; unity gain ~0.3 MHz (54 fF: 6-10 deg, row stability)
+XCC OUT o1 cap_cmim w=22u l=22u
 .ends papcal_wellhold_guard
 
-.subckt papcal_wellhold VDD VSS W1 W2 VLO VREST VLOR PRESET PD_A
+.subckt papcal_wellhold VDD VSS W1 W2 VLO VREST VLOR PRESET PD_A CAL
 * local complements
 XIP1 pdb PD_A VDD VDD sg13_lv_pmos w=1u l=0.13u
 XIN1 pdb PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP2 prb PRESET VDD VDD sg13_lv_pmos w=4u l=0.13u
 XIN2 prb PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u
-* gon: hold (PD_A low, PRESET low)
-XGN1 gon PD_A gn1 VDD sg13_lv_pmos w=1u l=0.13u
-XGN2 gn1 PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u
+* gon: hold (PD_A, PRESET and CAL low). Not in CAL: a guard slewing after the moving wells
+* kicked both wells 1.5 mV in 100 ns of stopped clock (row calerr).
+XGN1 gon PD_A gn1 VDD sg13_lv_pmos w=1.5u l=0.13u
+XGN2 gn1 PRESET gn2 VDD sg13_lv_pmos w=1.5u l=0.13u
+XGN7 gn2 CAL VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XGN3 gon PD_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XGN4 gon PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XGN8 gon CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XGN5 gonb gon VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XGN6 gonb gon VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -41,12 +52,11 @@ XGN6 gonb gon VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XC1 W1 VDD cap_cmim w=54.8u l=54.8u
 XC2 W2 VDD cap_cmim w=54.8u l=54.8u
 
-* ---- PD ties: two in series, w=0.3u l=4u: at Vsg = 0 with the well 0.425 V down they
-* leak ~10 pA at ff (l=1u: 65 pA); only PD needs them, with no hurry
-XPT1 W1 pdb pt1 VDD sg13_lv_pmos w=0.3u l=4u
-XPT1B pt1 pdb VDD VDD sg13_lv_pmos w=0.3u l=4u
-XPT2 W2 pdb pt2 VDD sg13_lv_pmos w=0.3u l=4u
-XPT2B pt2 pdb VDD VDD sg13_lv_pmos w=0.3u l=4u
+* ---- PD ties: one device each, w=0.3u l=8u (~2.5 us into 4.5 pF; only PD needs them)
+* Not two in series: leaving PD, the channel charge lifted their shared node 0.7 V over VDD,
+* and it then leaked into the well for microseconds (nA at ff).
+XPT1 W1 pdb VDD VDD sg13_lv_pmos w=0.3u l=8u
+XPT2 W2 pdb VDD VDD sg13_lv_pmos w=0.3u l=8u
 
 * ---- VLO clamp: PMOS follower, 4 units (w=5u l=0.2u, well on source), gate on
 * VLOR = A - Vsg(MR); RVL feeds it 0.4 V / 20k = 20 uA = 4 x 5 uA, so VLO = A = VDD - 0.4 V

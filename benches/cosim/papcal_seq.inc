@@ -1,11 +1,17 @@
-* papcal_seq_dig: the synthesised sequencer in ngspice's d_cosim (Icarus), bench equipment for the
-* whole-circuit benches. Same ports as papcal_seq. Built by `make cosim` into
-* build/seq/papcal_seq_cosim.vvp from the gate-level netlist and the kit's cell models.
+* ----------------------------------------------------------------------------------------------
+* papcal_seq.inc: the synthesised sequencer in d_cosim
+* ----------------------------------------------------------------------------------------------
+* Bench equipment for the whole-circuit benches; same ports as papcal_seq. Built by `make cosim`
+* into build/seq/papcal_seq_cosim.vvp from the gate-level netlist and the kit's cell models.
 * The gate-level netlist is compiled without SDF, so its cells switch in zero time: the clock gate's
 * delay is not in these benches (the delay bench has the kit's transistor cells for it).
-* The bridges get 1 ps delays and d_cosim 10 ps (XSPICE defaults to 1 ns, which would shift every edge).
-* With d_cosim at 1 ps, runs stopped with 'timestep too small' (doc/notes/bench-timestep-too-small.md).
-* Bridges: inputs sliced at vdd/2 (a 1 uV band, so a slow edge gives no X to the logic), outputs driven rail to rail with 30 ps edges.
+* Delays: bridges 1 ps, d_cosim 10 ps (XSPICE defaults to 1 ns, which would shift every edge).
+* Bridges: inputs sliced at vdd/2 (a 1 uV band, so a slow edge gives no X to the logic), outputs
+* driven rail to rail with 30 ps edges.
+* XSPICE limits a code model's analog input to 25 % (at least 0.1 V) of change a Newton iteration
+* and counts each limited iteration as not converged without naming a node. The bridges' inputs
+* only make events, so the limit is set out of reach.
+.option convstep=1e3 convabsstep=1e3
 .subckt papcal_seq_dig CLK PD RST_N CAL_REQ DEC PD_A CLKEN PRESET CAL GEAR READY CAL_ERR VDD VSS
 Ain [CLK PD RST_N CAL_REQ DEC] [dclk dpd drst dreq ddec] seq_adc
 Aseq [dclk dpd drst dreq ddec] [dpda dclken dpre dcal dgear drdy derr] seq_dig

@@ -57,4 +57,44 @@ Reruns of the five stopped decks, one change each (the run passes or the time it
 
 gmin 1e-15 on every whole-circuit deck then stopped wake ff at 1.12 us: each change moves the
 stops and none removes them. xtrtol 4 costs 10-15 % more time and was not run on every deck.
-Open, cause not found; the runs that stop in the README's run stand in signoff/pending.
+These changes only moved the stops; sections 4 and 5 have what came after.
+
+## 4. XSPICE's limit on the bridges' inputs: the message, not the cause
+ngspice clears its trouble node whenever a device's load counts a non-convergence, and only a
+device that records itself gets named; 'cause unrecorded' therefore points at a device that
+counts without recording. XSPICE does this (its code-model load, read in ngspice's source):
+with convergence limiting on, its default, each analog input of a code model may change by at
+most 25 % of its last value, and at least 0.1 V, a Newton iteration; a larger change is clipped
+and the iteration counted as not converged, with no node or instance named. The bridges' inputs
+here are CLK, PD, RST_N, CAL_REQ and DEC.
+
+`.option convstep=1e3 convabsstep=1e3` (benches/cosim/papcal_seq.inc) sets that limit out of
+reach. The five stopped decks of section 3, with it alone, each ran to its end (cal_tran seed 2,
+wake ff and ss, wake_neg ff, refresh10 tt). But `signoff run signoff/papcal.toml` in the working
+tree with the option (and this issue's guard changes) still stopped 7 runs, now all 'trouble with
+node "ibias"' at a step of 2.5e-21 s: wake at tt / ss / ff (595 ns, 577 ns, 1.193 us), wake_neg
+tt (196 ns), refresh10 tt (244 ns), cal_pins and cal_pins_dc tt (595 ns). The option stays: the
+message now names a node. IBIAS is the first node of the deck that no source fixes, which is the
+node ngspice names when every node fails its test at once.
+
+## 5. A badly conditioned matrix at tiny steps (reading, not proven)
+Stops save all nodes (seed 2 of cal_tran at 78.7 ns; wake at ff, 883 ns): each fell while the
+latch regenerated (its first-stage drains rising at 2.6 V/ns), 0.25-0.45 ns after a CLK rise.
+Reading: a Newton failure in regeneration is ordinary; the step is then cut by 8 down to delmin
+(2e-20 s), where C/dt of the largest capacitors (about 5e4 S) sits beside nodes held only by
+resistors or device conductances, and the solution of that matrix comes out wrong everywhere.
+rshunt and gmin (section 3) add conductance to every node, which fits; so does the result below.
+
+Reruns of two stopped decks of that run, one option each:
+| option | wake_neg tt (to 690 ns) | refresh10 tt (to 1.87 us) |
+|---|---|---|
+| none | 196 ns | 244 ns |
+| pivrel 0.1 (pivots at a tenth of the column, not a thousandth) | passes, 6.9 min | 1.804 us, 17.5 min |
+| klu | 627 ns | 1.502 us |
+| cshunt 1e-17 | 256 ns | ended at 12 minutes of run time, unfinished |
+
+`signoff run signoff/papcal.toml` in the working tree with pivrel 0.1 in every whole-circuit deck
+(benches/cosim/papcal_seq.inc): the operating point failed at ss in errors, wake and wake_neg
+('Transient op failed, timestep too small'), and wake still stopped at tt (525 ns, cause
+unrecorded) and ff (455 ns, node ibias). Not kept. The runs that still stop in the README's run
+stand in signoff/pending.

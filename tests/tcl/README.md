@@ -9,6 +9,11 @@ Tcl error or a skipped test counts as failed.
 - `shift.test`: scripts/shift.tcl, the offset's change between two records (drift, R2's refreshes).
 - `pair.test`: scripts/pair_offset.tcl, the devices of XM1 in a schematic or extracted core, and
   the deck it writes (tests/cases/pair/, hand-written netlists and decks).
+- `loop.test`: scripts/loop_gain.tcl, the guards' phase margin: two- and three-pole loops
+  against their closed forms, Middlebrook's combination of Tv and Ti, loops with no or more
+  than one crossing, bad tables, the netlist rewrite (tests/cases/loop/: hand-written
+  netlists; garbled.dat, short.dat, few.dat: a two-pole table with a warning line among the
+  rows, cut in the middle of a row, ten rows).
 - `rules.test`: layout/rules.py, the project's LU.b and M1.e/M2.e measure, on the drawn cases
   that tests/cases/gen_rules.py writes into build/ (each case's expected verdict is in the test).
 - `common.tcl`: helpers the test files share (not a test file).
