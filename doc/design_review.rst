@@ -10,8 +10,9 @@ papcal: design review findings
 
 R1-R9 are the first round of the plan's design review, R10-R14 its second round (the plan's
 design review, both tables). C1 and C2 are the project's own round on the plan and the
-specification, by reading; C3 and C4 come from this issue's runs and its review. Figures
-marked CI come from ``signoff run signoff/papcal.toml`` in the clean-clone run named in the
+specification, by reading; C3-C6 come from this issue's runs and its review. Figures
+marked WT come from ``signoff run signoff/papcal.toml`` in the working tree with the content of
+commit b477b4c (the run named in the README's results); figures marked CI come from ``signoff run signoff/papcal.toml`` in the clean-clone run named in the
 README's results; ``sim`` marks a single ``signoff sim`` run.
 
 2. Findings
@@ -71,15 +72,15 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - one packet a clock edge, started by a completed decision; convergence check and sticky CAL_ERR in papcal_seq
      - tests/seq (CAL_ERR cases on the RTL and the gates); calerr: +100 mV bench offset, CLK stopped high and low for 100 ns in the coarse phase (rows cal_err_beyond, clk_stop_high, clk_stop_low)
-     - tests/seq 243 checks each on the RTL and the gates, 0 failed; CAL_ERR 1 at tt, ss and ff; wells moved 0.362 / 0.331 / 0.394 mV (CLK high) and 0.192 / 0.175 / 0.174 mV (CLK low) at tt / ss / ff, CI
+     - tests/seq 243 checks each on the RTL and the gates, 0 failed, CI of e7fa73a; CAL_ERR 1; wells moved at most 0.766 mV (CLK high) and 0.26 mV (CLK low), WT
      - met
    * - R7
      - hold-leakage budget too low
      - serious
      - even-finger loads, source inside; hold caps 4.5 pF
      - drift (one well near VLO) and drift_zero (no bench offset), ff; rows drift, drift_well_near_vlo, drift_zero
-     - drift 4.53 mV, low well 1.73 mV from VLO, no-offset drift 1.70 mV, ff, CI
-     - drift and drift_zero miss (R10's leakage); pending
+     - drift 1.29 mV, low well 0.30 mV from VLO, ff, WT (4.53 mV in CI of e7fa73a); drift_zero no value (stopped, C3), WT
+     - drift misses after three attempts (doc/notes/wellhold-hold-leakage.md, best 1.09 mV); pending
    * - R8
      - Pelgrom per device, not per pair
      - moderate
@@ -99,15 +100,15 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - switches on the wells stacked or held at Vsg < 0; guards in hold
      - blk_leak: seven points from VDD-0.425 V to VDD at ff (row hold_leak, at most 200 pA); drift prints each well's change
-     - 2737 pA into a well at VDD, about 1 nA out from VDD-0.425 to VDD-0.1 V, ff, CI; in drift W1 lost 45.1 mV, W2 gained 7.3 mV
-     - misses; not located (doc/notes/wellhold-hold-leakage.md); pending
+     - 598 pA into a well held at VDD, -17 to -197 pA at the six other points, ff, WT (2737 pA in CI of e7fa73a)
+     - misses at VDD only: the guard falls short there (C5; doc/notes/wellhold-hold-leakage.md); pending
    * - R11
      - the packet fires on the latch's common-mode plateau
      - serious
      - completion read as SP - SN (a threshold above the plateau) in papcal_pump
      - completion: SP = SN held at 0.45-0.60 V through CLKL high, coarse and fine (rows completion, completion_packets)
-     - no well switch on in 80 plateau cycles (0 ns) at tt, ss and ff; each well moved 0.111-0.114 mV in common mode, W1 - W2 at most 0.001 mV, CI
-     - completion_packets met; completion misses on common mode alone; pending
+     - no well switch on in 80 plateau cycles (0 ns) at tt, ss and ff; wells moved 0.0435-0.154 mV, WT
+     - completion_packets met; completion misses; pending
    * - R12
      - the power bench with the sequencer on transistor cells runs past CI's time
      - moderate
@@ -120,7 +121,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - moderate
      - the down path ends on VLO through the floor comparators (hard floor)
      - blk_hold: VDD - VLO with 35 uA down packets every cycle (rows vlo_pump, vlo_pump_peak, 0.375-0.425 V)
-     - 0.382 / 0.386 / 0.369 V averaged, 0.379 / 0.383 / 0.366 V at the peak, tt / ss / ff, CI
+     - 0.366 V averaged, 0.363 V at the peak at ff (tt and ss inside), WT
      - ff misses; pending
    * - R14
      - rows the plan calls locked were not in the lock
@@ -128,13 +129,13 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - the lock holds errors_tt, errors, stability, seq_bench and the flow's rows
      - signoff's lock comparison
      - ``signoff lock``: LOCK PASS (working tree; the clean clone has no lock to compare)
-     - met; stability and flow_* pending
+     - met; flow_* pending
    * - C1
      - the wake bench had no offset to remove: a loop too slow for the range still reports a quick wake
      - serious
      - a bench offset inside the input short (XM1 delvto), set on the extracted core by scripts/pair_offset.tcl
      - wake (+15 mV) and wake_neg (-15 mV): rows residual, residual_neg (at most 1 mV), cal_err_wake, cal_err_wake_neg, wake, wake_neg
-     - wake_neg at tt / ss: READY 402.5 ns, residual 0.338 / 0.238 mV, CAL_ERR 0, CI; wake and wake_neg at ff: no value (C3)
+     - wake_neg: READY 402.5 ns, residual -0.490 ... 0.238 mV, CAL_ERR 0 at every corner, WT; wake at ff READY 412.5 ns, residual 0.772 mV, at tt and ss no value (C3), WT
      - pending where no value
    * - C2
      - CAL_REQ was neither a level nor an edge
@@ -144,11 +145,11 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - seq_bench failures = 0, CI
      - met
    * - C3
-     - whole-circuit runs stop with 'timestep too small', cause unrecorded
+     - whole-circuit runs stop with 'timestep too small' at a step of delmin / 8
      - serious
-     - none found: bias-pin capacitance and d_cosim's delay moved the stops (doc/notes/bench-timestep-too-small.md)
+     - none found; XSPICE's input limit set out of reach, which only made ngspice name a node (ibias, the first node it tests); pivrel 0.1, klu and cshunt moved stops (doc/notes/bench-timestep-too-small.md)
      - every whole-circuit bench; a stopped run gives no value and fails its rows
-     - 7 of about 26 whole-circuit runs stop (wake at tt, ss, ff; wake_neg ff; refresh10 tt; cal_pins_dc tt; cal_tran seed 2), CI
+     - 7 runs stop: wake tt and ss, errors ss, refresh10 tt, cal_pins_dc tt, cal_tran seed 4, drift_zero ff, WT
      - open; their rows pending
    * - C4
      - the latch decided too late at ss and the pump did not wait for it (this issue's review)
@@ -157,3 +158,17 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - delay on the extracted core (row delay); blk_latch; memory (rows memory, memory_pre)
      - delay 348.5 / 465.4 / 306.9 ps at tt / ss / ff (was 1191 ps at ss); memory -0.052 mV at ss, CI
      - met
+   * - C5
+     - the guards never ran: XGP's gate on onb held their output PMOS off in hold
+     - serious
+     - XGP's gate on ON; guards resized for a well at VDD and compensated (Miller 0.7 pF); the wellhold guards in hold only (doc/notes/guard-enable-inverted.md, guard-phase-margin.md)
+     - stability: Middlebrook voltage and current injection at XGA's gate, four loops, six well points (row stability; tests/tcl/loop.test); blk_leak; calerr
+     - 62.9 / 64.9 / 61.0 deg at tt / ss / ff, WT
+     - met
+   * - C6
+     - blk_leak read the guards' settling and gear's spiky clocked currents, not the hold leakage
+     - moderate
+     - each point its own run from an operating point; method trap (doc/notes/wellhold-hold-leakage.md)
+     - blk_leak (row hold_leak)
+     - 598 pA at VDD, at most 197 pA elsewhere, ff, WT
+     - hold_leak misses at VDD; pending

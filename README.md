@@ -28,8 +28,10 @@ The blocks and their signals:
 
 ## 1. Results
 
-Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
-e7fa73a on 2026-12-24 (verdict SIGNOFF OPEN: every failure listed in `signoff/pending`; rc 0). The core (preamp and latch) is extracted from its
+Figures from `signoff run signoff/papcal.toml` in the working tree with the content of commit
+b477b4c, 2026-12-25 (the run from which signoff/pending was written; one fault patch was mended
+after it, see below). The clean-clone `.ci/run` of b477b4c is in the closing note of the
+corners-and-core issue. The core (preamp and latch) is extracted from its
 drawn layout in every bench; the other blocks are schematics. tt = 1.2 V 27 C, ss = 1.08 V
 -20 C, ff = 1.32 V 85 C. "no value" marks a run that stopped with ngspice's 'timestep too small'
 (design review C3, doc/notes/bench-timestep-too-small.md).
@@ -42,72 +44,77 @@ row with no value, is listed in `signoff/pending`.
 | delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 348.5 | 465.4 | 306.9 | met |
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | | 5.25; 1.82 | 5.19; 2.47 | met |
-| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | no value | no value | no value | pending |
-| offset left after +15 mV in the short (mV) | <= 1 | no value | no value | no value | pending |
-| READY after the wake, -15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | no value | pending at ff |
-| offset left after -15 mV in the short (mV) | +-1 | 0.338 | 0.238 | no value | pending at ff |
-| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | -0.138 ... 0.138, seed 2 no value | | | pending |
-| drift over 100 us, clock stopped, one well near VLO (mV) | <= 1 | | | 4.53 | misses |
-| low well's distance from VLO before the drift (mV) | <= 10 | | | 1.73 | met |
-| drift, no bench offset (mV) | <= 1 | | | 1.70 | misses |
-| hold leakage into a well, VDD-0.425 V to VDD (pA) | <= 200 | | | 2737 | misses |
-| active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.300 | | | met |
-| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.296 / 0.419 | | | met |
+| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | no value | no value | misses (READY 412.5) | pending |
+| offset left after +15 mV in the short (mV) | <= 1 | no value | no value | 0.772 | pending |
+| READY after the wake, -15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
+| offset left after -15 mV in the short (mV) | +-1 | -0.490 ... 0.238 over the three corners | | | met |
+| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | seed 4 no value | | | pending |
+| drift over 100 us, clock stopped, one well near VLO (mV) | <= 1 | | | 1.29 | misses |
+| low well's distance from VLO before the drift (mV) | <= 10 | | | 0.30 | met |
+| drift, no bench offset (mV) | <= 1 | | | no value | pending |
+| hold leakage into a well, VDD-0.425 V to VDD (pA) | <= 200 | | | 598 (at VDD) | misses |
+| active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.301 | | | met |
+| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.128 / 0.252 | | | met |
 | input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.511 | 0.473 | 0.559 | met |
 | input capacitance (fF) | <= 80 | 49.97 | 50.65 | 50.11 | met |
-| bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | 0 | 0 | met |
+| bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | no value | 0 | pending at ss |
 | sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
 | memory: threshold after a 1 against after a 0 (mV) | +-0.2 | -0.050 | -0.052 | -0.00003 | met |
-| wells at the end of PRESET vs VREST (mV) | <= 5 | no value | no value | no value | pending |
-| wells' common mode at READY vs VREST (mV) | <= 20 | no value | no value | no value | pending |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | no value | no value | 3.78 | pending |
+| wells' common mode at READY vs VREST (mV) | <= 20 | no value | no value | 0.96 | pending |
 | largest common mode over a wake and ten refreshes (mV) | <= 20 | no value | | | pending |
-| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.040 / no value | | | pending (static) |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.0087 / no value | | | pending (static) |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
-| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.362 / 0.192 | 0.331 / 0.175 | 0.394 / 0.174 | met |
-| either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV) | <= 0.02 | 0.111 | 0.114 | 0.111 | misses (common mode) |
+| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.766 / 0.26 (worst of three corners) | | | met |
+| either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV) | <= 0.02 | | 0.0435 (least) | 0.154 | misses |
 | well switches on during those cycles (ns) | 0 | 0 | 0 | 0 | met |
-| VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.382 / 0.379 | 0.386 / 0.383 | 0.369 / 0.366 | ff misses |
+| VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | inside | inside | 0.366 / 0.363 | ff misses |
 | calibrated offset sigma, model (mV) | <= 2 | | | | model not built |
 | model against transistors (mV) | <= 0.6 | | | | not built |
-| phase margin of the feedback amplifiers (deg) | >= 45 | | | | bench not built |
+| phase margin of the four guard followers, six well points (deg) | >= 45 | 62.9 | 64.9 | 61.0 | met |
 | sequencer through the OpenROAD flow: violations, slack | 0, >= 0 | | | | not built |
 
-The drawn core alone (`signoff run signoff/papcal_core.toml`, same run): SIGNOFF PASS: DRC clean, LVS matched, the
+The drawn core alone (`signoff run signoff/papcal_core.toml`, in the clean-clone CI of e7fa73a; the core is unchanged since): SIGNOFF PASS: DRC clean, LVS matched, the
 row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
 
 ![papcal_core layout](doc/papcal_core.png)
 
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
 inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by
-pd_current), both caught in the run named above (faults: 2 of 2). One planted layout fault, the well of a load shorted to its tie
+pd_current). In the run named above neither was caught: the first patch no longer applied after
+cells/papcal.sp gained the wellhold's CAL pin (mended in the patch's context after the run), and
+under the second the pd run stopped with 'timestep too small' (pending). One planted layout fault, the well of a load shorted to its tie
 (tests/faults/well_short_of_tie.patch), is caught by the core's sign-off. The whole of `.ci/run`
-took 50 minutes on 8 cores.
+took 50 minutes on 8 cores for e7fa73a.
 
 ## 2. Bench times
 
-The table below gives each bench's simulated time and its minutes at one corner, from the same
-run (signoff's run folders, one thread a run, eight runs at once on eight cores). A run that
-stopped gives the time to its stop.
+The table below gives each bench's simulated time and its minutes at one corner, from the
+run named in section 1 (signoff's run folders, one thread a run, eight runs at once on eight
+cores, with up to three more runs of this issue's work on the same cores in its first minutes).
+A run that stopped gives the time to its stop. wake at ff took 19.8 minutes under that load,
+just inside the 20-minute bound; it was not timed alone.
 
 | bench | what it runs | simulated | corners | minutes a corner |
 |---|---|---|---|---|
-| wake | wake, two refreshes, three servo windows | 1.75 us | tt ss ff | 10.6 / 3.9 / 3.0 (all stopped) |
-| wake_neg | wake, one servo window | 0.69 us | tt ss ff | 6.6 / 6.0 / 4.4 (ff stopped) |
-| errors | wake, 127 bits of PRBS7 | 0.76 us | tt ss ff | 6.7 / 5.8 / 6.8 |
-| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | 6.5 |
-| refresh10 | wake and ten refreshes | 1.87 us | tt | 3.9 (stopped) |
-| cal_pins, cal_pins_dc | wake, a refresh with pin signal, two servo windows | 1.10 us | tt | 9.1, 7.8 (stopped) |
-| cal_tran | wake, one servo window, 6 seeds | 0.69 us | tt | 6.0-6.7 a seed (seed 2 stopped) |
-| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 4.1 / 3.5 / 4.0 |
-| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 8.1, 7.5 |
-| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | 3.3 / 3.0 / 3.6 |
-| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 2.5, 2.5 |
-| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | 6.4 / 6.5 / 6.2 |
-| blk_leak | bias, wellhold and pump, seven hold points | 2.2 us | ff | 8.4 |
-| blk_hold | bias and wellhold, PRESET and VLO | 0.6 us | tt ss ff | 0.5 / 0.6 / 0.6 |
-| range | core and SR latch, three servo windows | 1.0 us | ss ff | 5.4 / 5.9 |
+| wake | wake, two refreshes, three servo windows | 1.75 us | tt ss ff | 11.8 / 16.9 / 19.8 (tt, ss stopped) |
+| wake_neg | wake, one servo window | 0.69 us | tt ss ff | 8.2 / 7.6 / 8.2 |
+| errors | wake, 127 bits of PRBS7 | 0.76 us | tt ss ff | 7.9 / 4.4 / 8.0 (ss stopped) |
+| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | 8.0 |
+| refresh10 | wake and ten refreshes | 1.87 us | tt | 12.7 (stopped) |
+| cal_pins, cal_pins_dc | wake, a refresh with pin signal, two servo windows | 1.10 us | tt | 13.0, 10.1 (cal_pins_dc stopped) |
+| cal_tran | wake, one servo window, 6 seeds | 0.69 us | tt | 8.0-8.4 a seed (seed 4 stopped) |
+| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 5.6 / 5.5 / 6.1 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 10.5, 3.5 (drift_zero stopped) |
+| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | 4.3 / 4.1 / 4.4 |
+| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 3.6, 3.9 |
+| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | 9.2 / 9.0 / 8.5 |
+| blk_leak | bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 7.2 |
+| blk_hold | bias and wellhold, PRESET and VLO | 0.6 us | tt ss ff | 0.7 / 0.7 / 0.7 |
+| range | core and SR latch, three servo windows | 1.0 us | ss ff | 5.8 / 6.1 |
 | offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | about 2 a seed |
-| delay | clock gate, core and SR latch | 0.11 us | tt ss ff | 0.5 |
+| delay | clock gate, core and SR latch | 0.11 us | tt ss ff | 0.5 / 0.4 / 0.6 |
+| stability | bias, wellhold and pump in hold: op and two .ac a loop at six well points | | tt ss ff | 1.2 / 1.4 / 1.2 |
 | noise | .noise and .ac of the preamp | | tt ss ff | under 0.1 |
 | seq_bench | RTL and gates in Icarus | | | under 1 |
 
