@@ -12,8 +12,9 @@ R1-R9 are the first round of the plan's design review, R10-R14 its second round 
 design review, both tables). C1 and C2 are the project's own round on the plan and the
 specification, by reading; C3-C6 come from this issue's runs and its review. Figures
 marked WT come from ``signoff run signoff/papcal.toml`` in the working tree with the content of
-commit b477b4c (the run named in the README's results); figures marked CI come from ``signoff run signoff/papcal.toml`` in the clean-clone run named in the
-README's results; ``sim`` marks a single ``signoff sim`` run.
+commit b477b4c; the clean-clone CI run of b477b4c named in the README's results gave the same
+table. Figures marked CI come from the clean-clone CI run of e7fa73a, the previous round, for
+rows whose figure did not change; ``sim`` marks a single ``signoff sim`` run.
 
 2. Findings
 -----------
@@ -37,35 +38,35 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - PRESET follower in papcal_wellhold; VBN start-up boost in papcal_bias
      - wake: preset_w1_mv, preset_w2_mv (rows preset_w1, preset_w2, at most 5 mV); blk_hold prints the same at block level
-     - no value in CI (the wake bench stops, C3); blk_hold 2.37 / 12.3 / -3.69 mV at tt / ss / ff, CI; wake on the schematic at ss 26.6 mV (sim)
+     - wake: 3.78 mV at ff, no value at tt and ss (C3), WT; blk_hold 12.3 mV at ss, -3.70 mV at ff, WT; wake on the schematic at ss 26.6 mV (sim, previous round)
      - ss misses; three attempts in doc/notes/wellhold-preset.md; pending
    * - R2
      - the CAL short shorts nothing; the lane's differential is calibrated into the wells
      - serious
      - series switches and CAL join in papcal_preamp
      - cal_pins: a refresh with +-50 mV PRBS7 on the pins, one with a static 10 mV (rows pins_prbs, pins_static, at most 0.2 mV, tt)
-     - 0.0398 mV (PRBS7), CI; static: no value in CI (cal_pins_dc stops, C3), 0.122 mV in a run with gmin 1e-15 (sim)
+     - 0.0087 mV (PRBS7), WT; static: no value (cal_pins_dc stops, C3), WT; 0.122 mV in a run with gmin 1e-15 (sim, previous round)
      - pins_prbs met; pins_static pending
    * - R3
      - limit cycle larger than the agreement limit
      - serious
      - two gears in papcal_seq and papcal_pump
      - wake prints dw_pp_mv, W1 - W2 peak to peak over the 16 fine cycles before READY
-     - no value in CI (the wake bench stops, C3)
+     - 4.91 mV at ff, no value at tt and ss (the wake bench stops, C3), WT
      - printed, no bound; the agreement row comes with the model (pending ``model``)
    * - R4
      - the wells' common mode walks
      - serious
      - common-mode loop in papcal_pump (two pairs, drains crossed)
      - wake: row well_cm at READY; refresh10: row well_cm_refresh over a wake and ten refreshes (at most 20 mV)
-     - no value in CI (wake and refresh10 stop, C3); at ss 0.04 mV on the schematic (sim)
+     - well_cm 0.96 mV at ff, no value at tt and ss; refresh10 no value (C3), WT
      - pending
    * - R5
      - power-down waits for a clock that may be stopped
      - serious
      - PD asserts PD_A asynchronously in papcal_seq; every node has a DC path in PD
      - pd (CLK stopped before PD), pd_run (CLK running): rows pd_current, pd_clock_running
-     - 0.296 uA (CLK stopped), 0.419 uA (CLK running), tt 85 C, CI
+     - 0.128 uA (CLK stopped), 0.252 uA (CLK running), tt 85 C, WT
      - met
    * - R6
      - READY was only a timer
@@ -93,7 +94,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - two-rate servo, benches/servo.inc
      - scripts/servo.tcl fails a record at its rail; tests/tcl/servo.test with clipped records
-     - `tclsh tests/all.tcl`: 102 passed, 0 failed, CI
+     - `tclsh tests/all.tcl`: 129 passed, 0 failed (working tree, b477b4c)
      - met
    * - R10
      - hold leakage budgeted at the bottom of the well range only
@@ -114,7 +115,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - moderate
      - the transistor-cell part starts in READY (.ic from benches/seq_ready_ic.tcl)
      - power with the sequencer's own current (rows power, power_in_ready)
-     - 0.300 mW at tt, the bench in READY throughout, CI
+     - 0.301 mW at tt, the bench in READY throughout, WT
      - met
    * - R13
      - the pump's discharge uses up VLO's +-25 mV

@@ -28,10 +28,9 @@ The blocks and their signals:
 
 ## 1. Results
 
-Figures from `signoff run signoff/papcal.toml` in the working tree with the content of commit
-b477b4c, 2026-12-25 (the run from which signoff/pending was written; one fault patch was mended
-after it, see below). The clean-clone `.ci/run` of b477b4c is in the closing note of the
-corners-and-core issue. The core (preamp and latch) is extracted from its
+Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
+b477b4c on 2026-12-25 (verdict SIGNOFF OPEN: every failure listed in `signoff/pending`; rc 0).
+A working-tree run of the same content before it gave the same table. The core (preamp and latch) is extracted from its
 drawn layout in every bench; the other blocks are schematics. tt = 1.2 V 27 C, ss = 1.08 V
 -20 C, ff = 1.32 V 85 C. "no value" marks a run that stopped with ngspice's 'timestep too small'
 (design review C3, doc/notes/bench-timestep-too-small.md).
@@ -81,17 +80,16 @@ row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
 
 Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
 inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by
-pd_current). In the run named above neither was caught: the first patch no longer applied after
-cells/papcal.sp gained the wellhold's CAL pin (mended in the patch's context after the run), and
-under the second the pd run stopped with 'timestep too small' (pending). One planted layout fault, the well of a load shorted to its tie
+pd_current). In the run named above the first was caught; under the second the pd run stopped
+with 'timestep too small', so it was not (faults: 1 of 2; pending). One planted layout fault, the well of a load shorted to its tie
 (tests/faults/well_short_of_tie.patch), is caught by the core's sign-off. The whole of `.ci/run`
-took 50 minutes on 8 cores for e7fa73a.
+took 58 minutes on 8 cores for b477b4c.
 
 ## 2. Bench times
 
 The table below gives each bench's simulated time and its minutes at one corner, from the
-run named in section 1 (signoff's run folders, one thread a run, eight runs at once on eight
-cores, with up to three more runs of this issue's work on the same cores in its first minutes).
+working-tree run of b477b4c's content (signoff's run folders, one thread a run, eight runs at
+once on eight cores, with up to three more runs on the same cores in its first minutes).
 A run that stopped gives the time to its stop. wake at ff took 19.8 minutes under that load,
 just inside the 20-minute bound; it was not timed alone.
 
