@@ -15,7 +15,7 @@ vfs fs 0 {vdd-0.4}
 xlr fs vlor fs fs sg13_lv_pmos w=5u l=0.2u m=44
 .option interp
 .tran 50p 1000n
-.save v(vdd) v(vrest) v(vlor) v(vbn) v(xb.A) i(vdd) v(pd)
+.save v(vdd) v(vrest) v(vlor) v(vbn) v(xb.A) i(vdd) v(pd) v(ibias)
 .control
 run
 wrdata wave.txt v(vbn) v(vrest) v(vlor)
@@ -23,6 +23,7 @@ meas tran vrest_v   avg v(vrest) from=540n to=590n
 meas tran a_v       avg v(xb.A) from=540n to=590n
 meas tran vlor_v    avg v(vlor) from=540n to=590n
 meas tran vbn_v     avg v(vbn) from=540n to=590n
+meas tran ibias_v   avg v(ibias) from=540n to=590n
 meas tran vdd_v avg v(vdd) from=540n to=590n
 meas tran iact      avg i(vdd) from=540n to=590n
 meas tran ipd       avg i(vdd) from=900n to=1000n
@@ -30,6 +31,7 @@ let vrest_err_mv = (vrest_v - vdd_v + 0.2)*1000
 let vlo_ref_err_mv = (a_v - vdd_v + 0.4)*1000
 let vlo_ref_below_vdd_v = vdd_v - a_v
 let vlor_v_ = vlor_v
+let ibias_headroom_v = vdd_v - ibias_v
 let i_total_ua = -iact*1e6
 let i_pd_na = -ipd*1e9
 * settling to 1 % after PD_A falls, last time each node is outside 1 % of its final value
@@ -52,6 +54,7 @@ echo "vlo_ref_err_mv = $&vlo_ref_err_mv"
 echo "vlo_ref_below_vdd_v = $&vlo_ref_below_vdd_v"
 echo "vlor_v = $&vlor_v_"
 echo "vbn_v = $&vbn_v"
+echo "ibias_headroom_v = $&ibias_headroom_v"
 echo "i_total_ua = $&i_total_ua"
 echo "i_pd_na = $&i_pd_na"
 echo "t_settle_vrest_ns = $&t_settle_vrest_ns"

@@ -3,15 +3,13 @@
 * ----------------------------------------------------------------------------------------------
 .include benches/wake_servo.inc
 .control
-* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
-set xtrtol=7
-tran 2n 690n
+tran 2n 626n 0 20p
 linearize v(VOS)
 let vos = v(vos)
 let rail = 0*vos + 48m
 set wr_singlescale
 set wr_vecnames
-let win = (time gt 429n) and (time lt 686n)
+let win = (time gt 429n) and (time lt 622n)
 wrdata servo_o1.dat vos rail win
 .endc
 .end

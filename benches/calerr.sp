@@ -6,18 +6,18 @@
 * Wells read 2.5 ns after the last rising edge before each stop and at its end: leakage only.
 .include benches/slicer.inc
 .param tclk=2n
-VCLKR CLKR 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
-* stop edges fall where CLKR already sits at the held level: no step
-BCLK CLK 0 V = (time > 150.6n && time < 251.4n) ? {vdd} : ((time > 300n && time < 400n) ? 0 : v(CLKR))
+* Clock with no breakpoints (edges about 35 ps, rising at 0.515 + 2k ns), held at the level it
+* already has through each stop. With a pulse source under it, ss stopped at one of its unused
+* breakpoints 18 ns into the high stop, the solution NaN (doc/notes/bench-timestep-too-small.md).
+BCLK CLK 0 V = (time > 150.6n && time < 251.4n) ? {vdd} : ((time > 300n && time < 400n) ? 0 :
++ {vdd}/2*(1 + tanh(20*sin(2*pi*500e6*(time - 0.515n)))))
 VREQ CAL_REQ 0 0
 VOS VOS 0 0
 VPIN VPIN 0 0
 .save v(READY) v(CAL_ERR) v(GEAR) v(xana.w1) v(xana.w2) v(VHALF)
 .control
 alter @pair_m1[delvto] = 100m
-* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
-set xtrtol=7
-tran 2n 770n
+tran 2n 770n 0 20p
 let vh = v(VHALF)[0]
 meas tran tr when v(ready)=$&vh rise=1
 meas tran erv find v(cal_err) at=768n

@@ -13,11 +13,15 @@ VPIN VPIN 0 0
 VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0
 + 100.6999u 0 100.7u 1m 100.7479u 1m 100.748u 0.1m 100.9559u 0.1m 100.956u 0)
 Xservo DOUT STEP G VOS servo
+* Step cap while the clock runs (R20): breakpoints every 20 ps, 0-692 ns and 100.688-101 us.
+* The tran line's cap would hold over the 100 us stop too: 5e6 steps.
+VTK1 TK1 0 pulse(0 1 0 20p 20p 0 40p 17300)
+VTK2 TK2 0 pulse(0 1 100.688u 20p 20p 0 40p 7800)
+RTK1 TK1 0 1meg
+RTK2 TK2 0 1meg
 .save v(VOS) v(READY) v(xana.w1) v(xana.w2) v(xana.vlo)
 .control
 alter @pair_m1[delvto] = $&voff
-* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
-set xtrtol=7
 tran 2n 101u 0 50n
 * wells and VLO at the stop, and each well's change over it
 meas tran w1a find v(xana.w1) at=680n

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------------------------
 * drift.sp: hold drift, one well near VLO
 * ----------------------------------------------------------------------------------------------
-* Bench offset 37 mV, under the fast corner's 38.4 mV range (range bench, W2 at VLO).
-* CI run of e7fa73a: W2 1.7 mV from VLO, offset -1.28 mV before the stop (the loop at its edge).
-* At 38 mV both wells reached their limits and the servo slewed.
-.param voff=37m
+* Bench offset 34 mV, 4 mV inside the fast corner's 38.4 mV range (range bench, W2 at VLO).
+* At 37 mV the wake left the loop at its range edge (VREST 13 mV under VDD - 0.2 V at ff, the
+* common-mode loop holding the wells round it) and the servo slewed (doc/notes/drift-well-below-vlo.md).
+.param voff=34m
 .include benches/drift.inc
 .end

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------------------------
 * Analog blocks on VDDA, the d_cosim sequencer on VDD.
 * The slicer wakes from 10 ns and is calibrating when PD rises at 300 ns.
-* Whole-circuit time: reltol 1e-3 over the project's 1e-4 (doc/notes/bench-sim-time.md).
+* Whole-circuit decks: reltol 1e-3, the one loosening; trtol as XSPICE cuts it (1); each tran
+* caps its step at 20 ps, under the fastest regeneration in the circuit (about 24 ps, R20).
 .option reltol=1e-3
 .include cells/papcal.sp
 .include benches/cosim/papcal_seq.inc

@@ -6,9 +6,7 @@
 .param tstop=1
 .include benches/pd_circuit.inc
 .control
-* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
-set xtrtol=7
-tran 2n 500n
+tran 2n 500n 0 20p
 meas tran ia avg i(vdda) from=400n to=500n
 meas tran pd_a_v find v(pd_a) at=450n
 let ipd_ua = -ia*1e6

@@ -27,9 +27,11 @@ CLP DOUT 0 10f
 CLN DOUTB 0 10f
 .ic v(xana.w1)={vdd-0.2} v(xana.w2)={vdd-0.2} v(xana.vlo)={vdd-0.4}
 .ic v(DOUT)={vdd} v(DOUTB)=0
+* wake latches of the pump and wellhold cleared, as in READY
+.ic v(xana.xpump.pnd)=0 v(xana.xpump.pndb)={vdd} v(xana.xhold.pnd)=0 v(xana.xhold.pndb)={vdd}
 .save v(VDDA) i(VDDA) i(VDDL) v(READY) v(CLKEN) v(CAL) v(PD_A) v(DOUT)
 .control
-tran 2n 82.5n
+tran 2n 82.5n 0 20p
 meas tran ia avg i(vdda) from=18.5n to=82.5n
 meas tran il avg i(vddl) from=18.5n to=82.5n
 meas tran rdy_min min v(ready) from=2n to=82.5n

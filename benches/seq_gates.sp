@@ -75,7 +75,7 @@ end
 if t_pda_ns < 2.5 or t_pda_ns > 6 or abs(t_wake_ns - 400) > 1
   let ierr = 1
 end
-if abs(t_preset_ns - 80) > 1 or abs(t_coarse_ns - 224) > 1 or t_pd_ns > 1.5 or rdy_min < vh
+if abs(t_preset_ns - 16) > 1 or abs(t_coarse_ns - 224) > 1 or t_pd_ns > 1.5 or rdy_min < vh
   let ierr = 1
 end
 if t_clkl1 - t_pda < 1n or t_clkl1 - t_pda > 3n or abs(t_clkl_n - t_clkl1 - 478n) > 0.5n

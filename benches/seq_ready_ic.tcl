@@ -4,7 +4,7 @@
 # Usage: tclsh benches/seq_ready_ic.tcl INSTANCE > benches/seq_ready_ic.inc
 # Reads cells/papcal_seq.sp. Each sg13g2_dfrbpq_1 holds its state on four nodes:
 # net5 (slave, = Q), net2 (its complement), net4 (master, = D), net6 (its complement).
-# Idle READY: the synchronisers released, CLKEN, READY high, every other flop low.
+# Idle READY: the synchronisers released, CLKEN, READY high, every other flop low (settle_q too).
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/seq_ready_ic.tcl INSTANCE"
     exit 2
@@ -25,7 +25,7 @@ while {[gets $f line] >= 0} {
     incr n
 }
 close $f
-if {$n != 26} {
-    puts stderr "seq_ready_ic.tcl: $n flops, expected 26"
+if {$n != 27} {
+    puts stderr "seq_ready_ic.tcl: $n flops, expected 27"
     exit 1
 }

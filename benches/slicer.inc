@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------------------------
 * Nodes the including deck drives: CLK, CAL_REQ, VOS (servo), VPIN (signal on the pins).
 * RST_N rises at 5 ns, PD falls at 10 ns; the wells start at VDD, as PD leaves them.
-* Whole-circuit time: reltol 1e-3 over the project's 1e-4 (doc/notes/bench-sim-time.md).
+* Whole-circuit decks: reltol 1e-3, the one loosening; trtol as XSPICE cuts it (1); each tran
+* caps its step at 20 ps, under the fastest regeneration in the circuit (about 24 ps, R20).
 .option reltol=1e-3
 .include cells/papcal.sp
 .include benches/cosim/papcal_seq.inc

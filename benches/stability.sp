@@ -16,6 +16,10 @@ vw2 w2 vdd dc -0.42
 xb vdd 0 ibias zero vbn vrest vlor papcal_bias
 xh vdd 0 w1 w2 vlo vrest vlor zero zero zero papcal_wellhold
 xp vdd 0 zero zero zero zero zero zero vbn vrest w1 w2 vlo papcal_pump
+* wake latches held cleared, as after a calibration: with PD_A, PRESET and CAL low either
+* state holds, and an operating point may land in either (no current flows in these sources)
+vlp xp.pnd 0 0
+vlh xh.pnd 0 0
 * VBN load of the preamp tail (15 units)
 xlv 0 vbn 0 0 sg13_lv_nmos w=2u l=1u m=15
 .control

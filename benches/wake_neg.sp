@@ -5,12 +5,10 @@
 .include benches/wake_servo.inc
 .control
 alter @pair_m1[delvto] = -15m
-* The d_cosim devices would cut trtol to 1 for the whole circuit (doc/notes/bench-sim-time.md).
-set xtrtol=7
-tran 2n 690n
+tran 2n 626n 0 20p
 let vh = v(VHALF)[0]
 meas tran tr1 when v(ready)=$&vh rise=1
-meas tran erv find v(cal_err) at=688n
+meas tran erv find v(cal_err) at=624n
 let t_ready_ns = (tr1 - 10n)*1e9
 let cal_err = erv gt vh
 echo "t_ready_ns = $&t_ready_ns"
@@ -20,7 +18,7 @@ let vos = v(vos)
 let rail = 0*vos + 48m
 set wr_singlescale
 set wr_vecnames
-let win = (time gt 429n) and (time lt 686n)
+let win = (time gt 429n) and (time lt 622n)
 wrdata servo_o1.dat vos rail win
 .endc
 .end

@@ -73,17 +73,19 @@ XGB o1 IN t VSS sg13_lv_nmos w=0.5u l=16u
 * mirror w=8u l=2u: Vsg ~0.19 V, XGB keeps ~4 UT of Vds at IN = VDD
 XGM o1m o1m VDD VDD sg13_lv_pmos w=8u l=2u
 XGD o1 o1m VDD VDD sg13_lv_pmos w=8u l=2u
-* tail ~1/80 of a VBN unit
-XGT t VB tt VSS sg13_lv_nmos w=0.5u l=20u
-XGTS tt ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XGO OUT o1 VDD VDD sg13_lv_pmos w=32u l=2u ng=4
+* tail ~1/80 of a VBN unit, no switch under it (a switch left t floating); VB is gated instead
+XGT t VB VSS VSS sg13_lv_nmos w=0.5u l=20u
+* 54 fF on t: the tail's channel charge, forming as VB rose, took t to 5 V at ff when t held
+* only its junctions (doc/notes/guard-tail-node.md)
+XCT t VSS cap_cmim w=6u l=6u
+* off: XGO's source cut, OUT holds its last value. Pulling o1 to VDD instead kicked OUT, through
+* XCC, 0.3 V over VDD at ss (doc/notes/guard-tail-node.md)
+XGE sgo onb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XGO OUT o1 sgo VDD sg13_lv_pmos w=32u l=2u ng=4
 * sink ~1/130 of a unit (~0.1 uA at ff): at IN = VDD XGO sources it in triode, and the
 * output falls short by about its current times XGO's on-resistance (1/40: 12 mV); still
 * 10 x the up switch's leak into OUT at ff (~10 nA)
-XGK OUT VB gk VSS sg13_lv_nmos w=0.3u l=20u
-XGKS gk ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* o1 to VDD while off: gate on ON (on onb it held XGO off in hold, and the guard never ran)
-XGP o1 ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XGK OUT VB VSS VSS sg13_lv_nmos w=0.3u l=20u
 * Miller ~0.7 pF: o1 carries XGO's 0.2 pF and OUT ~0.1 pF, so stage 2's pole sits at a few
 * MHz on the small sink; unity gain ~0.3 MHz (54 fF: 6-10 deg, row stability)
 XCC OUT o1 cap_cmim w=22u l=22u
@@ -96,7 +98,22 @@ XE0 VDD VSS nen CAL pdb papcal_pump_nand2
 XE1 VDD VSS en nen papcal_pump_inv
 XE2 VDD VSS nenc en GEAR papcal_pump_nand2
 XE3 VDD VSS enc nenc papcal_pump_inv
-XE4 VDD VSS gon PD_A CAL papcal_pump_nor2
+* guards in hold only, from the first CAL on: on from PD_A's fall, the tail's channel formed
+* as VB rose and pumped the floating t to 2.9 V at ff (doc/notes/guard-tail-node.md)
+* wake latch: pnd set by PD_A, cleared by CAL; ratioed, as papcal_wellhold's
+XLA1 pnd pndb VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLA2 pnd pndb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XLB1 pndb pnd VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XLB2 pndb pnd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XLS pndb PD_A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XLR pnd CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XE4 VDD VSS gon pnd CAL papcal_pump_nor2
+XE5 VDD VSS gonb gon papcal_pump_inv
+* guards' bias: the filtered VBN while on, VSS while off, so tail and sink stop and OUT holds.
+* With the sink on through CAL, OUT fell to VSS and drew SU1 after it through XGS's off leakage:
+* calerr's 100 ns clock stops moved a well 1.0-1.6 mV at ss (doc/notes/guard-tail-node.md)
+XGV1 vbg gon vbt VSS sg13_lv_nmos w=1u l=0.13u
+XGV2 vbg gonb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * ck: evaluation phase while CAL; ckc: comparators' phase (CLKL low)
 XC0P ckn CLKL VDD VDD sg13_lv_pmos w=2u l=0.13u
 XC0Q ckn en VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -228,7 +245,7 @@ XCVD vbd VSS cap_cmim w=10u l=10u
 XSW1 su1 gu1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMU1 W1 vbu su1 VDD sg13_lv_pmos w=8.1u l=0.5u ng=3
 XGS1 su1 en g1 VDD sg13_lv_pmos w=0.5u l=0.13u
-XGU1 VDD VSS W1 g1 gon vbt papcal_pump_guard
+XGU1 VDD VSS W1 g1 gon vbg papcal_pump_guard
 * down: MD1 drain on the well, source switched to VSS. Hold: source lifted to VDD, gate on
 * VBN: Vgs <= -0.4 V to both ends.
 XMD1 W1 vbd sd1 VSS sg13_lv_nmos w=6.8u l=1u ng=3
@@ -239,7 +256,7 @@ XHD1 sd1 en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSW2 su2 gu2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMU2 W2 vbu su2 VDD sg13_lv_pmos w=8.1u l=0.5u ng=3
 XGS2 su2 en g2 VDD sg13_lv_pmos w=0.5u l=0.13u
-XGU2 VDD VSS W2 g2 gon vbt papcal_pump_guard
+XGU2 VDD VSS W2 g2 gon vbg papcal_pump_guard
 XMD2 W2 vbd sd2 VSS sg13_lv_nmos w=6.8u l=1u ng=3
 XSD2 sd2 gd2 VSS VSS sg13_lv_nmos w=2u l=0.13u
 XHD2 sd2 en VDD VDD sg13_lv_pmos w=0.5u l=0.13u

@@ -8,8 +8,8 @@ papcal: design review findings
 1. Sources
 ----------
 
-R1-R9 are the first round of the plan's design review, R10-R14 its second round (the plan's
-design review, both tables). C1 and C2 are the project's own round on the plan and the
+R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
+third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
 specification, by reading; C3-C6 come from this issue's runs and its review. Figures
 marked WT come from ``signoff run signoff/papcal.toml`` in the working tree with the content of
 commit b477b4c; the clean-clone CI run of b477b4c named in the README's results gave the same
@@ -131,6 +131,55 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - signoff's lock comparison
      - ``signoff lock``: LOCK PASS (working tree; the clean clone has no lock to compare)
      - met; flow_* pending
+   * - R15
+     - every wake overstressed the clamp and PRESET followers: VLOR tied to VSS in PD, the followers' sources near VDD (VLOR -0.51 to -0.75 V, 4.2-6.3 mA)
+     - serious
+     - a wake latch in papcal_wellhold (set by PD_A, cleared by PRESET) holds the clamp's sink, VLO's and the wells' ties until PRESET; the ladder's top switch waits for VBN; PRESET after a 32-cycle bias-settle count in the sequencer; guards' tails unswitched with 54 fF on t, their output stage cut at its source when off (doc/notes/wake-followers-and-preset-16ns.md, guard-tail-node.md)
+     - wake: lowest and highest of 27 nodes (followers, wells, guards' and pump's inner nodes) over a wake and a refresh (rows wake_node_low, wake_node_high, every corner); blk_hold prints the same at block level; tests/seq: PRESET exactly 32 cycles after PD_A falls (row seq_bench)
+     - see README section 1
+     - see signoff/pending
+   * - R16
+     - the floor is a sampled comparison with an unbudgeted offset
+     - serious
+     - the pump issue (a structural floor on VLO)
+     - not built in this round
+     - 
+     - pending (the pump issue)
+   * - R17
+     - in CAL the pump's switched nodes float between packets
+     - serious
+     - the pump issue (one shared tail, a dump between packets)
+     - completion (row completion, without its reference group subtracted yet); calerr
+     - see README section 1
+     - pending (the pump issue)
+   * - R18
+     - the hold-leakage row left out the preamp's loads
+     - serious
+     - none in this round: the bench is mended, the circuit not
+     - blk_leak with the core, CLK running, seven points at ff, each block's share (row hold_leak; doc/notes/bench-leak-every-device.md)
+     - 734 pA at VDD (pump 435, hold 295) and 544 pA at VDD - 0.425 V (the loads' junctions 536), sim (build/h_b/leak3)
+     - misses; pending
+   * - R19
+     - the main-function row tested neither the lane's rate nor the calibration
+     - serious
+     - errors: PRBS7 at 1 Gb/s on the pins, every other bit sampled at its centre, +15 mV inside the input short; a bit read before READY counts wrong (doc/notes/bench-errors-lane-rate.md)
+     - errors (rows errors_tt, errors, every corner); the planted fault pump_polarity must miss errors_tt
+     - see README section 1; with the fault 89.9 errors and CAL_ERR 1 at tt, sim (build/h_b/err_fault_tt)
+     - see signoff/pending
+   * - R20
+     - whole-circuit decks stopped with 'timestep too small'
+     - serious
+     - step capped at 20 ps in every whole-circuit deck, reltol 1e-3 the one loosening, trtol left at 1; the bridges' X band removed (doc/notes/bench-timestep-too-small.md section 6, bench-cosim-x-clock.md)
+     - every whole-circuit bench in CI; wake_neg at tt with 10 ps and with the kit's reltol 1e-4
+     - no run stops (README section 2); o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / kit settings, sim
+     - met
+   * - R21
+     - the bias pin left the lane's source no headroom (0.183 V at ss)
+     - moderate
+     - the pin on the unit diode alone; the cascode bias from its own 0.8 uA branch
+     - blk_bias: VDD - V(IBIAS) (row ibias_headroom, at least 0.35 V, every corner)
+     - 0.603 / 0.781 / 0.960 V at ss / tt / ff, sim (build/h_a/final_bias_*)
+     - met
    * - C1
      - the wake bench had no offset to remove: a loop too slow for the range still reports a quick wake
      - serious

@@ -4,7 +4,8 @@
 // Only the synchronisers, the CLKEN flop and the two clock gates see the free-running CLK.
 // CAL_ERR survives PD for reading; RST_N clears it at once, a new wake at its first edge.
 module papcal_seq #(
-    parameter int unsigned PRESET_CYC  = 40,   // bias settle 32 + PRESET 8
+    parameter int unsigned SETTLE_CYC  = 32,   // bias settle before PRESET (R15)
+    parameter int unsigned PRESET_CYC  = 8,
     parameter int unsigned COARSE_CYC  = 112,
     parameter int unsigned FINE_CYC    = 48,   // wake fine phase
     parameter int unsigned EXT_CYC     = 64,   // extension after a failed check
@@ -63,7 +64,7 @@ module papcal_seq #(
     // held high past READY, or a rise while READY is low, starts nothing.  req_s2 (falling
     // edge) reaches only req_seen and the gate's enable: the half-cycle paths stay short.
     logic req_seen, req_seen2;
-    logic preset_q, cal_q, gear_q, ready_q, ext_q;
+    logic settle_q, preset_q, cal_q, gear_q, ready_q, ext_q;
     logic gclk, cnt_en;
     assign cnt_en = pd_s1 & (~ready_q | (req_s2 ^ req_seen) | (req_seen ^ req_seen2));
     papcal_cg u_cg_cnt (.clk(CLK), .en(cnt_en), .gclk(gclk));
@@ -92,7 +93,7 @@ module papcal_seq #(
         else         {req_seen2, req_seen} <= {req_seen, req_s2};
 
     // ---- state: the outputs are the state flops (no decoding glitches) ----
-    //   off: none; preset: preset_q; coarse: cal_q & gear_q;
+    //   off: none; settle: settle_q; preset: preset_q; coarse: cal_q & gear_q;
     //   fine: cal_q & ~gear_q & ~ext_q; extension: cal_q & ~gear_q & ext_q; ready: ready_q
     logic [CW-1:0] cnt;       // cycles left in the phase after this one, counts down to 0
     logic          last_q;    // cnt == 0: the phase ends on this edge
@@ -100,7 +101,7 @@ module papcal_seq #(
     logic          cal_err_q;
 
     logic off, start, fine, win, ok, fail_ext;
-    assign off      = ~preset_q & ~cal_q & ~ready_q;
+    assign off      = ~settle_q & ~preset_q & ~cal_q & ~ready_q;
     assign start    = ready_q & req_seen & ~req_seen2;
     assign fine     = cal_q & ~gear_q;
     assign win      = fine & (cnt < CW'(WINDOW_CYC));
@@ -109,18 +110,21 @@ module papcal_seq #(
     assign fail_ext = fine & last_q & ext_q & ~ok;
 
     // next state of the phase flops
-    logic preset_d, cal_d, gear_d, ready_d, ext_d, tclr;
+    logic settle_d, preset_d, cal_d, gear_d, ready_d, ext_d, tclr;
     always_comb begin
-        {preset_d, cal_d, gear_d, ready_d, ext_d} = {preset_q, cal_q, gear_q, ready_q, ext_q};
+        {settle_d, preset_d, cal_d, gear_d, ready_d, ext_d} =
+            {settle_q, preset_q, cal_q, gear_q, ready_q, ext_q};
         tclr = 1'b0;
         if (ready_q) begin
             if (start) begin                         // refresh: fine, no preset
                 ready_d = 1'b0; cal_d = 1'b1; tclr = 1'b1;
             end
         end else if (off) begin                      // first edge after the release
-            preset_d = 1'b1;
+            settle_d = 1'b1;
         end else if (last_q) begin
-            if (preset_q) begin                      // preset done: coarse
+            if (settle_q) begin                      // bias settled: preset
+                settle_d = 1'b0; preset_d = 1'b1;
+            end else if (preset_q) begin             // preset done: coarse
                 preset_d = 1'b0; cal_d = 1'b1; gear_d = 1'b1;
             end else if (gear_q) begin               // coarse done: fine
                 gear_d = 1'b0; tclr = 1'b1;
@@ -140,23 +144,25 @@ module papcal_seq #(
     logic [CW-1:0] load_val;
     always_comb begin
         load = off | last_q | start;
-        if (off)          load_val = CW'(PRESET_CYC - 1);
+        if (off)           load_val = CW'(SETTLE_CYC - 1);
+        else if (settle_q) load_val = CW'(PRESET_CYC - 1);
         else if (preset_q) load_val = CW'(COARSE_CYC - 1);
-        else if (gear_q)  load_val = CW'(FINE_CYC - 1);
-        else if (ready_q) load_val = CW'(REFRESH_CYC - 1);
-        else              load_val = CW'(EXT_CYC - 1);
+        else if (gear_q)   load_val = CW'(FINE_CYC - 1);
+        else if (ready_q)  load_val = CW'(REFRESH_CYC - 1);
+        else               load_val = CW'(EXT_CYC - 1);
     end
 
     // last_q: cnt reached 0, the phase ends on this edge.  A load happens only with cnt = 0
     // or in READY (no phase is one cycle long), so last_q needs no look at the loads.
     always_ff @(posedge gclk or negedge arst_n)
         if (!arst_n) begin
-            {preset_q, cal_q, gear_q, ready_q, ext_q} <= '0;
+            {settle_q, preset_q, cal_q, gear_q, ready_q, ext_q} <= '0;
             cnt    <= '0;
             last_q <= 1'b0;
             tcnt   <= '0;
         end else begin
-            {preset_q, cal_q, gear_q, ready_q, ext_q} <= {preset_d, cal_d, gear_d, ready_d, ext_d};
+            {settle_q, preset_q, cal_q, gear_q, ready_q, ext_q} <=
+                {settle_d, preset_d, cal_d, gear_d, ready_d, ext_d};
             cnt    <= load ? load_val : cnt - 1'b1;
             last_q <= (cnt == CW'(1)) & ~ready_q;
             if (tclr)                                          tcnt <= '0;

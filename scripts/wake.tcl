@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------------------------
 # Usage: tclsh scripts/wake.tcl DIR     (no DIR: $SIGNOFF_DIR, as a signoff post script)
 # Times from run.log: t_pd_ns, t_ready1_ns, t_ready2_ns ("name = number" lines).
-# Records: servo_o1.dat (after the first READY), servo_o2.dat (after the first refresh),
-# servo_o3.dat (after the second, the final value).
+# Records: servo_o1.dat (after the first READY), servo_o2.dat (after one refresh, the final value).
 # wake_ns: PD low to the first READY whose offset is within 1 mV of the final one.
-# Prints wake_ns, final_mv (o3), step_mv (|o1 - o3|), residual_mv (|o3|).
+# Prints wake_ns, final_mv (o2), step_mv (|o1 - o2|), residual_mv (|o2|).
 # A missing or failed time, or a bad record, prints its reason and no figure: exit 1.
 
 source [file join [file dirname [file normalize [info script]]] servo.tcl]
@@ -14,9 +13,6 @@ source [file join [file dirname [file normalize [info script]]] servo.tcl]
 namespace eval ::wake {
     variable times {t_pd_ns t_ready1_ns t_ready2_ns}
     variable within 1.0         ;# mV: READY counts once its offset is this close to the final one
-    # Printed when neither READY is within 1 mV of the final offset: far above the wake row's
-    # 500 ns limit, so the row fails; it is not a time that was measured.
-    variable never 1e6
     variable numre {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
@@ -67,27 +63,24 @@ proc ::wake::times {path} {
 }
 
 # The figures of a run folder, as a dict of wake_ns, final_mv and step_mv.
+# The second READY's offset is the final one, so it always counts.
 proc ::wake::figures {dir} {
     variable within
-    variable never
     set eps 1e-9   ;# mV: rounding only, so an offset exactly 1 mV away counts as within
     set t [times [file join $dir run.log]]
-    foreach k {1 2 3} {
+    foreach k {1 2} {
         set o$k [expr {[::servo::measure [file join $dir servo_o$k.dat]] * 1e3}]
     }
-    set step [expr {abs($o1 - $o3)}]
+    set step [expr {abs($o1 - $o2)}]
     if {$step <= $within + $eps} {
         set wake [expr {[dict get $t t_ready1_ns] - [dict get $t t_pd_ns]}]
-    } elseif {abs($o2 - $o3) <= $within + $eps} {
-        set wake [expr {[dict get $t t_ready2_ns] - [dict get $t t_pd_ns]}]
     } else {
-        set wake $never
+        set wake [expr {[dict get $t t_ready2_ns] - [dict get $t t_pd_ns]}]
     }
-    return [dict create wake_ns $wake final_mv $o3 step_mv $step]
+    return [dict create wake_ns $wake final_mv $o2 step_mv $step]
 }
 
 proc ::wake::main {argv} {
-    variable never
     if {[llength $argv] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set argv [list $::env(SIGNOFF_DIR)]
     }
@@ -105,11 +98,7 @@ proc ::wake::main {argv} {
         return 1
     }
     dict with fig {
-        if {$wake_ns == $never} {
-            puts "wake_ns = 1e6"
-        } else {
-            puts [format "wake_ns = %.3f" $wake_ns]
-        }
+        puts [format "wake_ns = %.3f" $wake_ns]
         puts [format "final_mv = %.4f" $final_mv]
         puts [format "step_mv = %.4f" $step_mv]
         # the calibrated offset left after the bench offset, for its own bound of 1 mV

@@ -154,12 +154,11 @@ write $b/servo_no_window.dat [text $rs]
 write $b/servo_empty.dat ""
 write $b/servo_header_only.dat " time              vos               rail              win              \n"
 
-# Wake run folders: times in run.log and the three servo records. PD falls at 10 ns; READY at
-# 412.5 ns; the first refresh's READY at 836.4 ns, the second's at 1236.4 ns. Each servo window
-# starts 2 ns after its READY and lasts 24 + 96 cycles.
+# Wake run folders: times in run.log and the two servo records. PD falls at 10 ns; READY at
+# 412.5 ns; the refresh's READY at 836.4 ns. Each servo window starts 2 ns after its READY and
+# lasts 24 + 96 cycles.
 set tw1 414e-9
 set tw2 838.4e-9
-set tw3 1238.4e-9
 proc wakelog {path lines} {
     set s "Circuit: papcal wake bench\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
     append s "No. of Data Rows : 738\n  Measurements for Transient Analysis\n\n"
@@ -168,45 +167,41 @@ proc wakelog {path lines} {
     append s [join $lines \n] \n
     write $path $s
 }
-proc wakerun {dir o1 o2 o3 s {sigma_mv 0.02}} {
+proc wakerun {dir o1 o2 s {sigma_mv 0.02}} {
     write $dir/servo_o1.dat [text [clean $o1 48 24 96 $s $::tw1 $sigma_mv]]
-    write $dir/servo_o2.dat [text [clean $o2 48 24 96 [expr {$s + 1}] $::tw2 $sigma_mv]]
-    write $dir/servo_o3.dat [text [clean $o3 48 24 96 [expr {$s + 2}] $::tw3 $sigma_mv]]
+    write $dir/servo_o2.dat [text [clean $o2 48 24 96 [expr {$s + 2}] $::tw2 $sigma_mv]]
 }
 set times {{t_pd_ns = 1.000000e+01} {t_ready1_ns = 4.125000e+02} {t_ready2_ns = 8.364000e+02}}
 
 # The first READY is within 1 mV of the final offset: wake = 412.5 - 10 = 402.5 ns.
-wakerun $c/wake_o1 0.35 0.15 0.05 31
+wakerun $c/wake_o1 0.35 0.05 31
 wakelog $c/wake_o1/run.log $times
-# Only the first refresh is within 1 mV: wake = 836.4 - 10 = 826.4 ns. The log as print and
-# .meas write it: padded names, and text after the number.
-wakerun $c/wake_o2 1.85 0.45 0.25 34
+# The first READY is 1.6 mV from the final offset: wake = 836.4 - 10 = 826.4 ns. The log as
+# print and .meas write it: padded names, and text after the number.
+wakerun $c/wake_o2 1.85 0.25 34
 wakelog $c/wake_o2/run.log {
     {t_pd_ns             =   1.00000e+01}
     {  t_ready1_ns = 4.125000e+02 at=  4.125000e-07}
     {t_ready2_ns         =  8.364000e+02 targ=  8.464000e-07 trig=  1.000000e-08}
 }
-# Neither is within 1 mV: wake_ns = 1e6.
-wakerun $c/wake_none 3.15 1.95 0.35 37
-wakelog $c/wake_none/run.log $times
 # Exactly 1 mV apart (1.35 and 0.35 mV): within. No noise here, so each servo dithers
 # between two steps and its average is exact.
-wakerun $c/wake_edge 1.35 0.55 0.35 40 0.0
+wakerun $c/wake_edge 1.35 0.35 40 0.0
 wakelog $c/wake_edge/run.log $times
 # t_ready2_ns never printed (the refresh's READY did not come).
-wakerun $c/wake_no_ready2 0.35 0.15 0.05 31
+wakerun $c/wake_no_ready2 0.35 0.05 31
 wakelog $c/wake_no_ready2/run.log [lrange $times 0 1]
 # The measure of t_ready2 failed; the deck still printed an old value.
-wakerun $c/wake_failed_meas 0.35 0.15 0.05 31
+wakerun $c/wake_failed_meas 0.35 0.05 31
 wakelog $c/wake_failed_meas/run.log [list {*}[lrange $times 0 1] \
     {Error: measure  t_ready2  when(WHEN) : out of interval} \
     { .meas tran t_ready2 when v(ready)=0.6 rise=2 failed!} [lindex $times 2]]
 # The final record is clipped.
-wakerun $c/wake_bad_o3 0.35 0.15 0.05 31
-write $c/wake_bad_o3/servo_o3.dat [text [rows [servo 30.0 24 24 96 0.02 43] 24 $tw3]]
-wakelog $c/wake_bad_o3/run.log $times
-# The second record is missing.
-wakerun $c/wake_no_o2 0.35 0.15 0.05 31
+wakerun $c/wake_bad_o2 0.35 0.05 31
+write $c/wake_bad_o2/servo_o2.dat [text [rows [servo 30.0 24 24 96 0.02 43] 24 $tw2]]
+wakelog $c/wake_bad_o2/run.log $times
+# The final record is missing.
+wakerun $c/wake_no_o2 0.35 0.05 31
 file delete $c/wake_no_o2/servo_o2.dat
 wakelog $c/wake_no_o2/run.log $times
 

@@ -1,10 +1,7 @@
-// tb_papcal_seq: self-checking bench of the sequencer, for the RTL and for the synthesised
-// gate-level netlist (the same module name and ports).  Ends with one line "failures = N".
-//
-// Edges are counted on CLK: an event "at edge k" is seen at 0.9 ns after the k-th rising edge
-// that follows the stimulus (the stimulus is applied 0.5 ns after edge 0).  The wake timeline
-// (edges after the PD fall): PD_A falls and PRESET rises at 2, PRESET falls and CAL, GEAR rise
-// at 42, GEAR falls at 154, CAL falls and READY rises at 202 (266 after an extension).
+// ----------------------------------------------------------------------------------------------
+// tb_papcal_seq: sequencer bench, RTL and gate level
+// ----------------------------------------------------------------------------------------------
+// Same module for both views; ends with one line "failures = N".
 `timescale 1ns/1ps
 module tb_papcal_seq;
     logic CLK = 1'b0, PD = 1'b0, RST_N = 1'b1, CAL_REQ = 1'b0, DEC = 1'b0;
@@ -23,6 +20,9 @@ module tb_papcal_seq;
 
     int failures = 0;
     int checks   = 0;
+
+    localparam int SETTLE_CYC = 32;   // the RTL's parameters
+    localparam int PRESET_CYC = 8;
 
     // ------------------------------------------------------------------ clock
     // 500 MHz; clk_run = 0 freezes CLK at its present level.
@@ -95,6 +95,19 @@ module tb_papcal_seq;
             if (ev_v[s*NEV + i] == v && ev_c[s*NEV + i] >= from) return ev_c[s*NEV + i];
         return -1;
     endfunction
+    // value of signal s sampled at edge c (the last change at or before c)
+    function automatic bit val_at(int s, int c);
+        bit v = 1'b0;
+        for (int i = 0; i < ev_n[s] && ev_c[s*NEV + i] <= c; i++) v = ev_v[s*NEV + i];
+        return v;
+    endfunction
+    // edges from..to at which PRESET, CAL or GEAR was high
+    function automatic int high_edges(int from, int to);
+        int n = 0;
+        for (int c = from; c <= to; c++)
+            if (val_at(S_PRESET, c) || val_at(S_CAL, c) || val_at(S_GEAR, c)) n++;
+        return n;
+    endfunction
     function automatic int count_ev(int s, bit v, int from, int to);
         int n = 0;
         for (int i = 0; i < ev_n[s]; i++)
@@ -166,16 +179,24 @@ module tb_papcal_seq;
         PD = 1'b0;
     endtask
 
-    // the wake timeline from edge c0; ready_at is 202 (converged) or 266 (extension)
+    // the wake timeline from edge c0 (PD's fall): PD_A falls at 2, bias settle (PRESET, CAL,
+    // GEAR low) to 34, PRESET 34-42, CAL from 42, GEAR 42-154; ready_at is 202 (converged)
+    // or 266 (extension).  An event "at edge k" is sampled 0.9 ns after the k-th rising edge.
     task automatic check_wake(int c0, int ready_at, bit err_want);
         check("PD_A falls",   first_ev(S_PDA, 0, c0) - c0, 2);
-        check("PRESET rises", first_ev(S_PRESET, 1, c0) - c0, 2);
+        check("PRESET after the settle",
+              first_ev(S_PRESET, 1, c0) - first_ev(S_PDA, 0, c0), SETTLE_CYC);
+        check("PRESET length",
+              first_ev(S_PRESET, 0, c0 + 1) - first_ev(S_PRESET, 1, c0), PRESET_CYC);
+        check("settle: PRESET, CAL, GEAR low", high_edges(c0 + 2, c0 + 1 + SETTLE_CYC), 0);
+        check("PRESET rises", first_ev(S_PRESET, 1, c0) - c0, 34);
         check("PRESET falls", first_ev(S_PRESET, 0, c0 + 1) - c0, 42);
         check("CAL rises",    first_ev(S_CAL, 1, c0) - c0, 42);
         check("GEAR rises",   first_ev(S_GEAR, 1, c0) - c0, 42);
         check("GEAR falls",   first_ev(S_GEAR, 0, c0 + 1) - c0, 154);
         check("CAL falls",    first_ev(S_CAL, 0, c0 + 1) - c0, ready_at);
         check("READY rises",  first_ev(S_READY, 1, c0) - c0, ready_at);
+        check("PRESET rises once", count_ev(S_PRESET, 1, c0, c0 + ready_at), 1);
         check("CAL rises once",  count_ev(S_CAL, 1, c0, c0 + ready_at), 1);
         check("GEAR rises once", count_ev(S_GEAR, 1, c0, c0 + ready_at), 1);
         check("CAL_ERR at READY", int'(CAL_ERR), int'(err_want));
@@ -340,7 +361,7 @@ module tb_papcal_seq;
         PD = 1'b1;
         cycles(5);
         release_pd(c0);
-        cycles(20);                     // PRESET
+        cycles(36);                     // PRESET
         @(negedge CLK);
         clk_run = 1'b0;                 // CLK stays low
         #5.0;
@@ -352,6 +373,12 @@ module tb_papcal_seq;
         release_pd(c0);
         cycles(210);
         check_wake(c0, 202, 1'b0);
+
+        // ---- a PD pulse in the settle phase: back to off, the settle count restarts
+        test = "pd-settle";
+        pd_in_settle(10);
+        test = "pd-settle-last";        // on the settle's last cycle, before PRESET would rise
+        pd_in_settle(33);
 
         // ---- RST_N mid-calibration (PD stays low): a wake follows its release
         test = "rst-mid-cal";
@@ -470,6 +497,26 @@ module tb_papcal_seq;
         dec_mode = DEC_LIST;
         cycles(275);
         check_wake(c, ready_at, err_want);
+    endtask
+
+    // a wake cut by a one-cycle PD pulse after edge t (in the settle phase), then a full wake
+    task automatic pd_in_settle(int t);
+        int c, n, w;
+        at_edge(c);
+        PD = 1'b1;
+        cycles(5);
+        dec_mode = DEC_TOGGLE;
+        release_pd(c);
+        cycles(t - 1);
+        at_edge(n);
+        PD = 1'b1;
+        #0.45 check_cleared("PD in the settle", 1'b0);
+        check("PD pulse edge", n - c, t);
+        check("no PRESET before the pulse", count_ev(S_PRESET, 1, c, n), 0);
+        release_pd(w);
+        cycles(210);
+        check_wake(w, 202, 1'b0);
+        check("one PRESET after the pulse", count_ev(S_PRESET, 1, n, cyc), 1);
     endtask
 
     // a hung bench must not pass

@@ -56,4 +56,23 @@ test shift-3.2 {in a signoff post script: reads SIGNOFF_DIR} {
     list $rc [llength [split $out \n]]
 } {0 3}
 
+test shift-4.1 {named records: the figures carry the name} {
+    lassign [run pins before after [file join $cases drift_ok]] rc out err
+    set d [figures $out]
+    list $rc [lsort [dict keys $d]] [near [dict get $d pins_mv] 0.90 0.02] $err
+} {0 {pins_after_mv pins_before_mv pins_mv} 1 {}}
+test shift-4.2 {named records: the same figure as the default names} {
+    set a [dict get [::shift::named pins before after [file join $cases drift_ok]] pins_mv]
+    set b [dict get [::shift::figures pins [file join $cases drift_ok]] pins_mv]
+    expr {abs($a - $b) < 1e-12}
+} 1
+test shift-4.3 {a named record that is missing fails} {
+    lassign [run pins before quiet [file join $cases drift_ok]] rc out err
+    list $rc $out [string match {*servo_quiet.dat: no such record*} $err]
+} {1 {} 1}
+test shift-4.4 {a record name that is not a word: usage, status 2} {
+    lassign [run pins ../x after [file join $cases drift_ok]] rc out err
+    list $rc $out [string match usage:* $err]
+} {2 {} 1}
+
 cleanupTests

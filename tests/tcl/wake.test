@@ -17,7 +17,7 @@ proc log {text} {
 }
 set logs {}
 
-# --- the three outcomes ---
+# --- the two outcomes ---
 
 test wake-1.1 {the first READY is within 1 mV of the final offset: t_ready1 - t_pd} {
     lassign [run [file join $cases wake_o1]] rc out err
@@ -31,12 +31,6 @@ test wake-1.2 {only the first refresh is within 1 mV: t_ready2 - t_pd} {
     list $rc [dict get $d wake_ns] [near [dict get $d final_mv] 0.25 0.01] \
         [near [dict get $d step_mv] 1.60 0.01] $err
 } {0 826.400 1 1 {}}
-test wake-1.3 {neither is within 1 mV: wake_ns = 1e6, a figure that fails the row} {
-    lassign [run [file join $cases wake_none]] rc out err
-    set d [figures $out]
-    list $rc [dict get $d wake_ns] [near [dict get $d final_mv] 0.35 0.01] \
-        [near [dict get $d step_mv] 2.80 0.01] $err
-} {0 1e6 1 1 {}}
 test wake-1.4 {exactly 1 mV from the final offset counts as within} {
     lassign [run [file join $cases wake_edge]] rc out err
     list $rc $out
@@ -60,10 +54,10 @@ test wake-2.2 {a failed measure voids the value printed under its name} {
     list $rc $out [string match {*measure of t_ready2_ns failed*} $err]
 } {1 {} 1}
 test wake-2.3 {a clipped final record fails (R9)} {
-    lassign [run [file join $cases wake_bad_o3]] rc out err
-    list $rc $out [string match {*servo_o3.dat:*at its rail*} $err]
+    lassign [run [file join $cases wake_bad_o2]] rc out err
+    list $rc $out [string match {*servo_o2.dat:*at its rail*} $err]
 } {1 {} 1}
-test wake-2.4 {a missing record fails} {
+test wake-2.4 {a missing final record fails} {
     lassign [run [file join $cases wake_no_o2]] rc out err
     list $rc $out [string match {*servo_o2.dat: no such record*} $err]
 } {1 {} 1}

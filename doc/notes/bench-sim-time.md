@@ -69,3 +69,25 @@ microsecond, 3.7 times faster. READY came at the same time (402.53-402.54 ns).
 **Open.** The calibrated offset moved by 0.11 mV (xtrtol alone) and 0.29 mV (both) against
 the 0.05 mV asked: the figure sits inside the loop's limit cycle, and any change of the time
 steps moves where the last packets leave it. Not met; listed in signoff/pending (sim-speed).
+
+## Third round: a capped step, one loosening, shorter decks (R20)
+
+**Settings.** Every whole-circuit deck keeps reltol 1e-3 (benches/slicer.inc and
+pd_circuit.inc), drops `set xtrtol=7` (so XSPICE's trtol of 1 stands), and caps its step at
+20 ps (`tran 2n STOP 0 20p`; the drift deck by breakpoints while its clock runs). The power
+bench (no XSPICE device) keeps the project's reltol 1e-4 and gets the cap too.
+
+**What the cap costs.** The errors deck at tt, first 150 ns, one run each
+(build/lead/sp_cap, sp_nocap): 82.3 s with the cap, 73.3 s without; 10326 against 7274
+accepted points, 1950 against 2621 rejected. About 12 %.
+
+**Decks shortened.**
+- wake: one servo window after READY, one refresh, the final window; 96-cycle windows (24
+  coarse, 8 to settle, 64 averaged): 0.97 us, 10.5 minutes at tt (build/lead/wake_tt).
+- pins: the two pin decks in one (wake, quiet window, refresh with PRBS7, window, refresh with
+  the static level, window): 1.32 us, 14.6 minutes at tt (build/lead/pins_tt), against 2.2 us
+  in two decks.
+- refresh: the wake and ten refreshes (1.78 us) ran to the end at tt, 11 READYs, common mode
+  within 0.80 mV of VREST at every READY, but took 22.0 minutes (build/lead/refresh10_tt), over
+  the 20-minute bound and near signoff's 30 minutes under CI's load. Six refreshes now, 1.24 us.
+- wake_neg and cal_tran: one 96-cycle window, 0.63 us.

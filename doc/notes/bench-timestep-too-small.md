@@ -98,3 +98,55 @@ Reruns of two stopped decks of that run, one option each:
 ('Transient op failed, timestep too small'), and wake still stopped at tt (525 ns, cause
 unrecorded) and ff (455 ns, node ibias). Not kept. The runs that still stop in the README's run
 stand in signoff/pending.
+
+## 6. Third round: the step capped under the fastest regeneration (R20)
+Cause, as the design review traced it on the wake at ff: the kit's PSP does no Newton limiting;
+a 51 ps step through the pump's common-mode comparator, regenerating with a time constant of
+about 24 ps, ran Newton to NaN, and every smaller retry started from the NaN iterate. Sections
+1-5 moved which step was too long.
+
+Fix: every whole-circuit deck caps its step at 20 ps (`tran 2n STOP 0 20p`; the drift deck by
+20 ps breakpoints while its clock runs, since a cap over its 100 us stop would be 5e6 steps),
+with reltol 1e-3 as its one loosening and trtol left at XSPICE's 1 (`set xtrtol` removed).
+
+Checks on wake_neg at tt (0.63 us; build/lead/f_wn20, f_wn10, f_wnkit; the same circuit, all
+three started together):
+
+| deck | o1, mV | READY, ns | minutes |
+|---|---|---|---|
+| reltol 1e-3, trtol 1, step 20 ps (as committed) | 0.3376 | 402.54 | 7.0 |
+| the same, step 10 ps | 0.3038 | 402.55 | 8.4 |
+| reltol 1e-4, trtol 1, step 20 ps (the kit's settings) | 0.3348 | 402.54 | 14.2 |
+
+Halving the step moved the calibrated offset 0.034 mV, the kit's settings 0.003 mV: both under
+the loop's fine step of about 0.05 mV. With the 10 ps step the sequencer no longer skips its
+calibration: that was the bridges' band (doc/notes/bench-cosim-x-clock.md).
+
+Every whole-circuit deck run in this round ran to its end at the corners it was run at (wake at
+tt, ss, ff; errors at tt, ss, ff; pins, refresh at tt; the runs named in README's section 2).
+
+## 7. calerr: NaN at an unused breakpoint with the clock held high
+Seen (this round, step capped at 20 ps): calerr stopped at 168.5 ns at tt, ss and ff alike
+('node ibias is nan' ten times, then 'trouble with node bclk#branch'), 18 ns into the
+clock's high stop. Its clock was a B source that held VDD through the stop and otherwise
+followed a pulse source, VCLKR, whose edges (every nanosecond) stayed breakpoints while unused.
+Every node was quiet at the last good point (fastest 1.5 mV/ns, the pump's ramp nodes decaying
+to tens of uV).
+
+Reruns of the ss deck to 260 ns, one change each (build/lead/g_calerr/spec/calerr/v*):
+
+| change | result |
+|---|---|
+| reltol 1e-4 (the kit's) | stops at 169.5 ns |
+| the stops drawn as a PWL clock, VCLKR kept but unused | stops at 168.5 ns |
+| the adc_bridge's old 1 uV band | stops at 168.5 ns |
+| the guards of the last commit | stops at 168.5 ns |
+| papcal_bias and papcal_wellhold of the last commit | stops at 168.5 ns |
+| the pump's ramp resistors as ideal resistors | stops at 168.5 ns |
+| xtrtol 7 (the last round's setting) | stops at 128.5 ns |
+| step capped at 10 ps | runs through |
+| VCLKR removed (PWL clock alone) | runs through |
+
+Not located: which model returned the NaN (this ngspice names only nodes). The stop follows the
+breakpoints and the step, not the circuit. Fix: calerr's clock is a breakpoint-free source (a
+tanh of a sine, 35 ps edges, as blk_leak's), held at its level through each stop.

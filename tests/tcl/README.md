@@ -7,6 +7,9 @@ Tcl error or a skipped test counts as failed.
 - `servo.test`: scripts/servo.tcl, the offset of a bench's servo record (design review R9).
 - `wake.test`: scripts/wake.tcl, the wake figure from a run folder of the wake bench.
 - `shift.test`: scripts/shift.tcl, the offset's change between two records (drift, R2's refreshes).
+- `prbs7.test`: benches/prbs7.tcl, the pin data at 1 Gb/s and the errors bench's expected bits
+  (each expected bit the pin level at its edge, edges 0.5 ns from every pin change, one whole
+  PRBS7 period; the committed benches/prbs7.inc equal to the script's output).
 - `pair.test`: scripts/pair_offset.tcl, the devices of XM1 in a schematic or extracted core, and
   the deck it writes (tests/cases/pair/, hand-written netlists and decks).
 - `loop.test`: scripts/loop_gain.tcl, the guards' phase margin: two- and three-pole loops
@@ -46,14 +49,13 @@ between two fine steps, so the average of the last 64 cycles is the true offset 
 | bad/servo_win_half.dat | win is 0.5 in one row | fails: not 0 or 1 |
 | bad/servo_no_window.dat | win never 1 | fails |
 | bad/servo_empty.dat, servo_header_only.dat | no bytes; a header and no rows | fail |
-| wake_o1/ | o1, o2, o3 = 0.35, 0.15, 0.05 mV | wake_ns = 412.5 - 10 = 402.5 |
-| wake_o2/ | 1.85, 0.45, 0.25 mV; log lines padded, text after numbers | wake_ns = 836.4 - 10 = 826.4 |
-| wake_none/ | 3.15, 1.95, 0.35 mV | wake_ns = 1e6 |
-| wake_edge/ | 1.35, 0.55, 0.35 mV, no noise: exactly 1 mV | within: wake_ns = 402.5 |
+| wake_o1/ | o1, o2 (final) = 0.35, 0.05 mV | wake_ns = 412.5 - 10 = 402.5 |
+| wake_o2/ | 1.85, 0.25 mV; log lines padded, text after numbers | wake_ns = 836.4 - 10 = 826.4 |
+| wake_edge/ | 1.35, 0.35 mV, no noise: exactly 1 mV | within: wake_ns = 402.5 |
 | wake_no_ready2/ | run.log without t_ready2_ns | fails |
 | wake_failed_meas/ | ngspice's failed-measure lines for t_ready2, an old value still printed | fails |
-| wake_bad_o3/ | servo_o3.dat clipped at +24 mV | fails (R9) |
-| wake_no_o2/ | servo_o2.dat missing | fails |
+| wake_bad_o2/ | servo_o2.dat (final) clipped at +24 mV | fails (R9) |
+| wake_no_o2/ | servo_o2.dat (final) missing | fails |
 | drift_ok/ | before 0.35 mV, after -0.55 mV | drift_mv 0.90 |
 | drift_clip/ | servo_after.dat clipped at -24 mV | fails (R9) |
 
