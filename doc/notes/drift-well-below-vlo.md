@@ -12,3 +12,17 @@ leaks far more than the 200 pA budget. The pump's own off-leakage at ff is also 
 
 Fix: not made yet. The plan's clamp discharges the wells into VLO (the pump's discharge must end
 on VLO itself); the row stays in signoff/pending with 2.18 mV.
+
+## Third round: the bench offset
+Seen: with 37 mV (the last round's offset) the drift deck at ff left W1 at 1.3335 V and W2 5.2 mV
+over VLO and the servo slewed: the loop sat at its range edge and gave no figure
+(build/lead/g_drift). The range bench at ff still reads 38.4 mV (build/lead/g_range_ff), but the
+wake holds the wells' common mode at VREST, which sits 13 mV under VDD - 0.2 V at ff, so the top
+well meets VDD before the bottom one meets VLO.
+
+Fix: the bench offset is 34 mV, 4 mV inside the range. Run at ff (build/lead/g_drift2): W2 5.7 mV
+over VLO (row drift_well_near_vlo, at most 10), W1 at 1.295 V; over the 100 us stop W1 moved
+-0.43 mV and W2 +3.74 mV; the offset -0.047 mV before and -0.039 mV after, drift 0.008 mV.
+
+Not understood: a 4.2 mV change of W1 - W2 would move the offset by about 0.3 mV at the plan's
+sensitivity of about 0.07; the servo saw 0.008 mV. Not looked into further in this round.
