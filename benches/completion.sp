@@ -40,6 +40,9 @@ cw1 w1 vdd 0.3p
 cw2 w2 vdd 0.3p
 * VBN load of the preamp tail (15 units)
 xlv 0 vbn 0 0 sg13_lv_nmos w=2u l=1u m=15
+* PD at the start: the wake latches set. Without this hint the operating point and its transient
+* fallback both failed at ss (two latches, each with a PD_A-driven set)
+.nodeset v(xp.pnd)={vdd} v(xp.pndb)=0 v(xh.pnd)={vdd} v(xh.pndb)=0
 .tran 5p {tstop+2n}
 .save v(w1) v(w2) v(sp) v(sn) v(clkl) v(sw)
 .control

@@ -10,11 +10,9 @@ papcal: design review findings
 
 R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
 third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
-specification, by reading; C3-C6 come from this issue's runs and its review. Figures
-marked WT come from ``signoff run signoff/papcal.toml`` in the working tree with the content of
-commit b477b4c; the clean-clone CI run of b477b4c named in the README's results gave the same
-table. Figures marked CI come from the clean-clone CI run of e7fa73a, the previous round, for
-rows whose figure did not change; ``sim`` marks a single ``signoff sim`` run.
+specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review.
+Figures marked CI come from the clean-clone CI run of 1f13e1a named in the README's results;
+``sim`` marks a single ``signoff sim`` run of this round, named by its folder under build/.
 
 2. Findings
 -----------
@@ -38,50 +36,50 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - PRESET follower in papcal_wellhold; VBN start-up boost in papcal_bias
      - wake: preset_w1_mv, preset_w2_mv (rows preset_w1, preset_w2, at most 5 mV); blk_hold prints the same at block level
-     - wake: 3.78 mV at ff, no value at tt and ss (C3), WT; blk_hold 12.3 mV at ss, -3.70 mV at ff, WT; wake on the schematic at ss 26.6 mV (sim, previous round)
-     - ss misses; three attempts in doc/notes/wellhold-preset.md; pending
+     - wake: 52.8 / 91.0 / 20.6 mV at tt / ss / ff with PRESET now 16 ns after a 64 ns settle (R15), CI
+     - misses; three attempts in doc/notes/wellhold-preset.md, three more in wake-followers-and-preset-16ns.md; pending
    * - R2
      - the CAL short shorts nothing; the lane's differential is calibrated into the wells
      - serious
      - series switches and CAL join in papcal_preamp
      - cal_pins: a refresh with +-50 mV PRBS7 on the pins, one with a static 10 mV (rows pins_prbs, pins_static, at most 0.2 mV, tt)
-     - 0.0087 mV (PRBS7), WT; static: no value (cal_pins_dc stops, C3), WT; 0.122 mV in a run with gmin 1e-15 (sim, previous round)
-     - pins_prbs met; pins_static pending
+     - 0.054 mV (PRBS7), 0.287 mV (static), CI
+     - pins_prbs met; pins_static misses; pending
    * - R3
      - limit cycle larger than the agreement limit
      - serious
      - two gears in papcal_seq and papcal_pump
      - wake prints dw_pp_mv, W1 - W2 peak to peak over the 16 fine cycles before READY
-     - 4.91 mV at ff, no value at tt and ss (the wake bench stops, C3), WT
+     - 3.25 mV of W1 - W2 at tt (build/lead/k_wake_tt), sim
      - printed, no bound; the agreement row comes with the model (pending ``model``)
    * - R4
      - the wells' common mode walks
      - serious
      - common-mode loop in papcal_pump (two pairs, drains crossed)
      - wake: row well_cm at READY; refresh10: row well_cm_refresh over a wake and ten refreshes (at most 20 mV)
-     - well_cm 0.96 mV at ff, no value at tt and ss; refresh10 no value (C3), WT
-     - pending
+     - well_cm 0.74 / 2.53 / 1.04 mV at tt / ss / ff; over a wake and six refreshes 0.75 mV (ten refreshes: 0.80 mV, build/lead/refresh10_tt, sim), CI
+     - met
    * - R5
      - power-down waits for a clock that may be stopped
      - serious
      - PD asserts PD_A asynchronously in papcal_seq; every node has a DC path in PD
      - pd (CLK stopped before PD), pd_run (CLK running): rows pd_current, pd_clock_running
-     - 0.128 uA (CLK stopped), 0.252 uA (CLK running), tt 85 C, WT
+     - 0.215 uA (CLK stopped), 0.147 uA (CLK running), tt 85 C, CI
      - met
    * - R6
      - READY was only a timer
      - serious
      - one packet a clock edge, started by a completed decision; convergence check and sticky CAL_ERR in papcal_seq
      - tests/seq (CAL_ERR cases on the RTL and the gates); calerr: +100 mV bench offset, CLK stopped high and low for 100 ns in the coarse phase (rows cal_err_beyond, clk_stop_high, clk_stop_low)
-     - tests/seq 243 checks each on the RTL and the gates, 0 failed, CI of e7fa73a; CAL_ERR 1; wells moved at most 0.766 mV (CLK high) and 0.26 mV (CLK low), WT
+     - tests/seq 243 checks each on the RTL and the gates, 0 failed, CI of e7fa73a; CAL_ERR 1; wells moved at most 0.224 mV (CLK high) and 0.188 mV (CLK low), CI
      - met
    * - R7
      - hold-leakage budget too low
      - serious
      - even-finger loads, source inside; hold caps 4.5 pF
      - drift (one well near VLO) and drift_zero (no bench offset), ff; rows drift, drift_well_near_vlo, drift_zero
-     - drift 1.29 mV, low well 0.30 mV from VLO, ff, WT (4.53 mV in CI of e7fa73a); drift_zero no value (stopped, C3), WT
-     - drift misses after three attempts (doc/notes/wellhold-hold-leakage.md, best 1.09 mV); pending
+     - drift 0.051 mV, low well 7.1 mV from VLO (34 mV bench offset), ff, CI; drift_zero no value (stopped at 399.9 ns), CI
+     - drift met; drift_zero pending
    * - R8
      - Pelgrom per device, not per pair
      - moderate
@@ -94,35 +92,35 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - two-rate servo, benches/servo.inc
      - scripts/servo.tcl fails a record at its rail; tests/tcl/servo.test with clipped records
-     - `tclsh tests/all.tcl`: 129 passed, 0 failed (working tree, b477b4c)
+     - `tclsh tests/all.tcl`: 140 passed, 0 failed, CI
      - met
    * - R10
      - hold leakage budgeted at the bottom of the well range only
      - serious
      - switches on the wells stacked or held at Vsg < 0; guards in hold
      - blk_leak: seven points from VDD-0.425 V to VDD at ff (row hold_leak, at most 200 pA); drift prints each well's change
-     - 598 pA into a well held at VDD, -17 to -197 pA at the six other points, ff, WT (2737 pA in CI of e7fa73a)
-     - misses at VDD only: the guard falls short there (C5; doc/notes/wellhold-hold-leakage.md); pending
+     - 734 pA at VDD and 532 pA at VDD - 0.425 V with the core on the wells (R18), ff, CI
+     - misses; pending
    * - R11
      - the packet fires on the latch's common-mode plateau
      - serious
      - completion read as SP - SN (a threshold above the plateau) in papcal_pump
      - completion: SP = SN held at 0.45-0.60 V through CLKL high, coarse and fine (rows completion, completion_packets)
-     - no well switch on in 80 plateau cycles (0 ns) at tt, ss and ff; wells moved 0.0435-0.154 mV, WT
+     - no well switch on (0 ns); wells moved 0.054 / 0.079 mV at tt / ff, CI; ss 0.055 mV after its operating-point hint, sim (build/lead/m_comp_ss)
      - completion_packets met; completion misses; pending
    * - R12
      - the power bench with the sequencer on transistor cells runs past CI's time
      - moderate
      - the transistor-cell part starts in READY (.ic from benches/seq_ready_ic.tcl)
      - power with the sequencer's own current (rows power, power_in_ready)
-     - 0.301 mW at tt, the bench in READY throughout, WT
+     - 0.304 mW at tt, the bench in READY throughout, CI
      - met
    * - R13
      - the pump's discharge uses up VLO's +-25 mV
      - moderate
      - the down path ends on VLO through the floor comparators (hard floor)
      - blk_hold: VDD - VLO with 35 uA down packets every cycle (rows vlo_pump, vlo_pump_peak, 0.375-0.425 V)
-     - 0.366 V averaged, 0.363 V at the peak at ff (tt and ss inside), WT
+     - 0.370 V averaged, 0.366 V at the peak at ff (tt and ss inside), CI
      - ff misses; pending
    * - R14
      - rows the plan calls locked were not in the lock
@@ -136,8 +134,8 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - a wake latch in papcal_wellhold (set by PD_A, cleared by PRESET) holds the clamp's sink, VLO's and the wells' ties until PRESET; the ladder's top switch waits for VBN; PRESET after a 32-cycle bias-settle count in the sequencer; guards' tails unswitched with 54 fF on t, their output stage cut at its source when off (doc/notes/wake-followers-and-preset-16ns.md, guard-tail-node.md)
      - wake: lowest and highest of 27 nodes (followers, wells, guards' and pump's inner nodes) over a wake and a refresh (rows wake_node_low, wake_node_high, every corner); blk_hold prints the same at block level; tests/seq: PRESET exactly 32 cycles after PD_A falls (row seq_bench)
-     - see README section 1
-     - see signoff/pending
+     - lowest -0.064 / -0.064 / -0.061 V, highest 0.102 / 0.121 / 0.086 V over VDD at tt / ss / ff (the pump's switched nodes, R17); peak supply current 4.1 mA at tt (build/lead/k_wake_tt, sim; 5.5 mA at review), CI
+     - low met; high misses at tt and ss; pending
    * - R16
      - the floor is a sampled comparison with an unbudgeted offset
      - serious
@@ -150,43 +148,43 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - the pump issue (one shared tail, a dump between packets)
      - completion (row completion, without its reference group subtracted yet); calerr
-     - see README section 1
-     - pending (the pump issue)
+     - completion 0.054 / 0.079 mV at tt / ff, CI; calerr 0.22 mV at most, CI
+     - completion misses; pending (the pump issue)
    * - R18
      - the hold-leakage row left out the preamp's loads
      - serious
      - none in this round: the bench is mended, the circuit not
      - blk_leak with the core, CLK running, seven points at ff, each block's share (row hold_leak; doc/notes/bench-leak-every-device.md)
-     - 734 pA at VDD (pump 435, hold 295) and 544 pA at VDD - 0.425 V (the loads' junctions 536), sim (build/h_b/leak3)
+     - 734 pA at VDD (pump 427, hold 287) and 532 pA at VDD - 0.425 V (the core 523), CI
      - misses; pending
    * - R19
      - the main-function row tested neither the lane's rate nor the calibration
      - serious
      - errors: PRBS7 at 1 Gb/s on the pins, every other bit sampled at its centre, +15 mV inside the input short; a bit read before READY counts wrong (doc/notes/bench-errors-lane-rate.md)
      - errors (rows errors_tt, errors, every corner); the planted fault pump_polarity must miss errors_tt
-     - see README section 1; with the fault 89.9 errors and CAL_ERR 1 at tt, sim (build/h_b/err_fault_tt)
-     - see signoff/pending
+     - 0 errors at tt, ss and ff, CI; with the fault 89.9 errors and CAL_ERR 1 at tt (build/h_b/err_fault_tt, sim); fault caught in CI
+     - met
    * - R20
      - whole-circuit decks stopped with 'timestep too small'
      - serious
      - step capped at 20 ps in every whole-circuit deck, reltol 1e-3 the one loosening, trtol left at 1; the bridges' X band removed (doc/notes/bench-timestep-too-small.md section 6, bench-cosim-x-clock.md)
      - every whole-circuit bench in CI; wake_neg at tt with 10 ps and with the kit's reltol 1e-4
-     - no run stops (README section 2); o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / kit settings, sim
-     - met
+     - 32 of 33 whole-circuit runs to their end in CI; drift_zero at ff stopped at 399.9 ns (20 ps breakpoints from two pulse sources); calerr's stop at 168.5 ns mended by a breakpoint-free clock; o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / the kit's reltol, sim (build/lead/f_wn*)
+     - drift_zero pending
    * - R21
      - the bias pin left the lane's source no headroom (0.183 V at ss)
      - moderate
      - the pin on the unit diode alone; the cascode bias from its own 0.8 uA branch
      - blk_bias: VDD - V(IBIAS) (row ibias_headroom, at least 0.35 V, every corner)
-     - 0.603 / 0.781 / 0.960 V at ss / tt / ff, sim (build/h_a/final_bias_*)
+     - 0.603 / 0.781 / 0.960 V at ss / tt / ff, CI
      - met
    * - C1
      - the wake bench had no offset to remove: a loop too slow for the range still reports a quick wake
      - serious
      - a bench offset inside the input short (XM1 delvto), set on the extracted core by scripts/pair_offset.tcl
      - wake (+15 mV) and wake_neg (-15 mV): rows residual, residual_neg (at most 1 mV), cal_err_wake, cal_err_wake_neg, wake, wake_neg
-     - wake_neg: READY 402.5 ns, residual -0.490 ... 0.238 mV, CAL_ERR 0 at every corner, WT; wake at ff READY 412.5 ns, residual 0.772 mV, at tt and ss no value (C3), WT
-     - pending where no value
+     - wake READY 402.5 ns at every corner, residual 0.134 / 0.130 / 0.261 mV; wake_neg 0.066 / 0.337 / 0.238 mV; CAL_ERR 0, CI
+     - met
    * - C2
      - CAL_REQ was neither a level nor an edge
      - moderate
@@ -199,8 +197,8 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - none found; XSPICE's input limit set out of reach, which only made ngspice name a node (ibias, the first node it tests); pivrel 0.1, klu and cshunt moved stops (doc/notes/bench-timestep-too-small.md)
      - every whole-circuit bench; a stopped run gives no value and fails its rows
-     - 7 runs stop: wake tt and ss, errors ss, refresh10 tt, cal_pins_dc tt, cal_tran seed 4, drift_zero ff, WT
-     - open; their rows pending
+     - see R20: one run of 33 stops in CI (drift_zero ff)
+     - see R20
    * - C4
      - the latch decided too late at ss and the pump did not wait for it (this issue's review)
      - serious
@@ -213,12 +211,12 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - XGP's gate on ON; guards resized for a well at VDD and compensated (Miller 0.7 pF); the wellhold guards in hold only (doc/notes/guard-enable-inverted.md, guard-phase-margin.md)
      - stability: Middlebrook voltage and current injection at XGA's gate, four loops, six well points (row stability; tests/tcl/loop.test); blk_leak; calerr
-     - 62.9 / 64.9 / 61.0 deg at tt / ss / ff, WT
+     - 62.7 / 64.7 / 60.9 deg at tt / ss / ff, CI
      - met
    * - C6
      - blk_leak read the guards' settling and gear's spiky clocked currents, not the hold leakage
      - moderate
      - each point its own run from an operating point; method trap (doc/notes/wellhold-hold-leakage.md)
      - blk_leak (row hold_leak)
-     - 598 pA at VDD, at most 197 pA elsewhere, ff, WT
-     - hold_leak misses at VDD; pending
+     - superseded by R18
+     - see R18

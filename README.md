@@ -9,9 +9,8 @@ the input offset is gone; then the wells hold, and the lane re-runs a short refr
 Reducing Mismatches in Transistor Pairs", section 4.1, with the slicer's own latch as comparator).
 
 Every block is transistors on the kit. The core (preamp and latch) is drawn by a KLayout
-script and signed off extracted; the whole slicer runs on the extracted core. Several rows are
-not met yet, and several whole-circuit benches stop in ngspice before their end: both stand in
-`signoff/pending`.
+script and signed off extracted; the whole slicer runs on the extracted core. Rows not met yet
+stand in `signoff/pending`.
 
 The blocks and their signals:
 
@@ -29,96 +28,98 @@ The blocks and their signals:
 ## 1. Results
 
 Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
-b477b4c on 2026-12-25 (verdict SIGNOFF OPEN: every failure listed in `signoff/pending`; rc 0).
-A working-tree run of the same content before it gave the same table. The core (preamp and latch) is extracted from its
-drawn layout in every bench; the other blocks are schematics. tt = 1.2 V 27 C, ss = 1.08 V
--20 C, ff = 1.32 V 85 C. "no value" marks a run that stopped with ngspice's 'timestep too small'
-(design review C3, doc/notes/bench-timestep-too-small.md).
+1f13e1a on 2026-12-25 (verdict SIGNOFF FAIL, rc 2: three items outside `signoff/pending`, mended or listed after it, see below). The core (preamp and latch) is
+extracted from its drawn layout in every bench; the other blocks are schematics. tt = 1.2 V
+27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C. All whole-circuit runs of that CI ran to their end but one: drift_zero stopped at 399.9 ns (listed in `signoff/pending`).
 
-The table below gives each row's figure at each corner. A figure that misses its limit, and a
-row with no value, is listed in `signoff/pending`.
+The table below gives each row's figure at each corner. A figure that misses its limit is
+listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay, CLK pin to DOUT, 10 mV (ps) | <= 800 | 348.5 | 465.4 | 306.9 | met |
+| delay, CLK pin to DOUT, 10 mV, extracted core (ps) | <= 800 | 348.5 | 465.4 | 306.7 | met |
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | | 5.25; 1.82 | 5.19; 2.47 | met |
-| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | no value | no value | misses (READY 412.5) | pending |
-| offset left after +15 mV in the short (mV) | <= 1 | no value | no value | 0.772 | pending |
-| READY after the wake, -15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| offset left after -15 mV in the short (mV) | +-1 | -0.490 ... 0.238 over the three corners | | | met |
-| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | seed 4 no value | | | pending |
-| drift over 100 us, clock stopped, one well near VLO (mV) | <= 1 | | | 1.29 | misses |
-| low well's distance from VLO before the drift (mV) | <= 10 | | | 0.30 | met |
-| drift, no bench offset (mV) | <= 1 | | | no value | pending |
-| hold leakage into a well, VDD-0.425 V to VDD (pA) | <= 200 | | | 598 (at VDD) | misses |
-| active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.301 | | | met |
-| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.128 / 0.252 | | | met |
-| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.511 | 0.473 | 0.559 | met |
-| input capacitance (fF) | <= 80 | 49.97 | 50.65 | 50.11 | met |
-| bit errors, PRBS7 +-10 mV, 127 bits | 0 | 0 | no value | 0 | pending at ss |
-| sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
-| memory: threshold after a 1 against after a 0 (mV) | +-0.2 | -0.050 | -0.052 | -0.00003 | met |
-| wells at the end of PRESET vs VREST (mV) | <= 5 | no value | no value | 3.78 | pending |
-| wells' common mode at READY vs VREST (mV) | <= 20 | no value | no value | 0.96 | pending |
-| largest common mode over a wake and ten refreshes (mV) | <= 20 | no value | | | pending |
-| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.0087 / no value | | | pending (static) |
+| wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
+| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.134 | 0.130 | 0.261 | met |
+| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.066 | 402.5; 0.337 | 402.5; 0.238 | met |
+| CAL_ERR after either wake | 0 | 0 | 0 | 0 | met |
+| lowest node over a wake and a refresh, 27 nodes (V) | >= -0.1 | -0.064 | -0.064 | -0.061 | met |
+| highest node less VDD, the same (V) | <= 0.1 | 0.102 | 0.121 | 0.086 | tt, ss miss (pump nodes, R17) |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | 52.8 | 91.0 | 20.6 | misses |
+| wells' common mode at READY vs VREST (mV) | <= 20 | 0.74 | 2.53 | 1.04 | met |
+| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.75; 7 | | | met |
+| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | 0.037 to 0.333 | | | met |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.054 / 0.287 | | | static misses |
+| bit errors, PRBS7 at 1 Gb/s, +-10 mV, +15 mV bench offset, 127 samples | 0 | 0 | 0 | 0 | met |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
-| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.766 / 0.26 (worst of three corners) | | | met |
-| either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV) | <= 0.02 | | 0.0435 (least) | 0.154 | misses |
-| well switches on during those cycles (ns) | 0 | 0 | 0 | 0 | met |
-| VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | inside | inside | 0.366 / 0.363 | ff misses |
-| calibrated offset sigma, model (mV) | <= 2 | | | | model not built |
-| model against transistors (mV) | <= 0.6 | | | | not built |
-| phase margin of the four guard followers, six well points (deg) | >= 45 | 62.9 | 64.9 | 61.0 | met |
+| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.224 / 0.188 | 0.198 / 0.168 | 0.137 / 0.097 | met |
+| drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.051; 7.15 | met |
+| drift, no bench offset (mV) | <= 1 | | | no value (stops at 399.9 ns) | pending |
+| hold leakage into a well, VDD-0.425 V to VDD, core on the wells (pA) | <= 200 | | | 734 (at VDD) | misses |
+| either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV); switches on (ns) | <= 0.02; 0 | 0.054; 0 | no value (operating point) | 0.079; 0 | misses |
+| VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
+| VDD - V(IBIAS), 10 uA in (V) | >= 0.35 | 0.781 | 0.603 | 0.960 | met |
+| active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.304 | | | met |
+| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.215 / 0.147 | | | met |
+| input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.511 | 0.473 | 0.559 | met |
+| input capacitance (fF) | <= 80 | 49.99 | 50.68 | 50.12 | met |
+| memory: threshold after a 1 against after a 0 (mV) | +-0.2 | -0.050 | -0.051 | -0.00003 | met |
+| phase margin of the four guard followers, six well points (deg) | >= 45 | 62.7 | 64.7 | 60.9 | met |
+| sequencer bench failures (RTL and gates) | 0 | 0 | | | met |
+| calibrated offset sigma, model (mV); model against transistors (mV) | <= 2; <= 0.6 | | | | not built |
 | sequencer through the OpenROAD flow: violations, slack | 0, >= 0 | | | | not built |
 
-The drawn core alone (`signoff run signoff/papcal_core.toml`, in the clean-clone CI of e7fa73a; the core is unchanged since): SIGNOFF PASS: DRC clean, LVS matched, the
-row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
+The drawn core alone (`signoff run signoff/papcal_core.toml`, same CI run): SIGNOFF PASS: DRC clean, LVS matched, the row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
 
 ![papcal_core layout](doc/papcal_core.png)
 
-Two planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
-inputs swapped (caught by errors_tt) and the ladder left on in power-down (caught by
-pd_current). In the run named above the first was caught; under the second the pd run stopped
-with 'timestep too small', so it was not (faults: 1 of 2; pending). One planted layout fault, the well of a load shorted to its tie
-(tests/faults/well_short_of_tie.patch), is caught by the core's sign-off. The whole of `.ci/run`
-took 58 minutes on 8 cores for b477b4c.
+Planted faults, patches that signoff applies to a copy (tests/faults/): the pump's decision
+inputs swapped (must miss errors_tt: at 1 Gb/s with +15 mV in the short, the loop pushes the
+offset the wrong way), the ladder left on in power-down (must miss pd_current), and on the
+drawn core the well of a load shorted to its tie. In that CI run all three were caught (faults 2 of 2 on the slicer, 1 of 1 on the core).
+
+What changed after that CI run, each checked by one `signoff sim` run and not by a second CI run:
+completion at ss had failed its operating point (completion_packets had no value); its deck now
+gives the wake latches a starting hint, and the same bench at ss then ran to its end
+(completion 0.0548 mV, switches on 0 ns, build/lead/m_comp_ss). pins_static (0.287 mV) and
+drift_zero (stopped) are listed in `signoff/pending`.
 
 ## 2. Bench times
 
-The table below gives each bench's simulated time and its minutes at one corner, from the
-working-tree run of b477b4c's content (signoff's run folders, one thread a run, eight runs at
-once on eight cores, with up to three more runs on the same cores in its first minutes).
-A run that stopped gives the time to its stop. wake at ff took 19.8 minutes under that load,
-just inside the 20-minute bound; it was not timed alone.
+The table below gives each bench's simulated time and its minutes at one corner: alone, from
+single `signoff sim` runs in the working tree on 2026-12-25 (one thread a run, up to eight runs
+on the eight cores), and in CI, from the clean-clone run named above (up to eight at once).
+Whole-circuit decks run at about 11 minutes a simulated microsecond with the step capped at
+20 ps (doc/notes/bench-sim-time.md).
 
-| bench | what it runs | simulated | corners | minutes a corner |
-|---|---|---|---|---|
-| wake | wake, two refreshes, three servo windows | 1.75 us | tt ss ff | 11.8 / 16.9 / 19.8 (tt, ss stopped) |
-| wake_neg | wake, one servo window | 0.69 us | tt ss ff | 8.2 / 7.6 / 8.2 |
-| errors | wake, 127 bits of PRBS7 | 0.76 us | tt ss ff | 7.9 / 4.4 / 8.0 (ss stopped) |
-| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | 8.0 |
-| refresh10 | wake and ten refreshes | 1.87 us | tt | 12.7 (stopped) |
-| cal_pins, cal_pins_dc | wake, a refresh with pin signal, two servo windows | 1.10 us | tt | 13.0, 10.1 (cal_pins_dc stopped) |
-| cal_tran | wake, one servo window, 6 seeds | 0.69 us | tt | 8.0-8.4 a seed (seed 4 stopped) |
-| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 5.6 / 5.5 / 6.1 |
-| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 10.5, 3.5 (drift_zero stopped) |
-| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | 4.3 / 4.1 / 4.4 |
-| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 3.6, 3.9 |
-| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | 9.2 / 9.0 / 8.5 |
-| blk_leak | bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 7.2 |
-| blk_hold | bias and wellhold, PRESET and VLO | 0.6 us | tt ss ff | 0.7 / 0.7 / 0.7 |
-| range | core and SR latch, three servo windows | 1.0 us | ss ff | 5.8 / 6.1 |
-| offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | about 2 a seed |
-| delay | clock gate, core and SR latch | 0.11 us | tt ss ff | 0.5 / 0.4 / 0.6 |
-| stability | bias, wellhold and pump in hold: op and two .ac a loop at six well points | | tt ss ff | 1.2 / 1.4 / 1.2 |
-| noise | .noise and .ac of the preamp | | tt ss ff | under 0.1 |
-| seq_bench | RTL and gates in Icarus | | | under 1 |
+| bench | what it runs | simulated | corners | minutes a corner, alone | in CI |
+|---|---|---|---|---|---|
+| wake | wake, a servo window, one refresh, the final window | 0.97 us | tt ss ff | 11.2 / 10.1 / 11.6 | 12.6 / 10.9 / 13.3 |
+| wake_neg | wake, one servo window | 0.63 us | tt ss ff | 7.0 / 5.8 / not run | 8.0 / 6.8 / 8.7 |
+| errors | wake, 127 samples of 1 Gb/s PRBS7 | 0.69 us | tt ss ff | 7.4 / 6.4 / 8.1 | 8.5 / 7.6 / 9.0 |
+| cal_tran | wake, one servo window, 6 seeds | 0.63 us | tt | 6.7 a seed | 8.6-9.6 a seed |
+| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 7.1 / 6.1 / 7.2 | 9.1 / 7.6 / 8.3 |
+| pins | wake, two refreshes with pin signal, three servo windows | 1.32 us | tt | 14.0 | 17.7 |
+| refresh | wake and six refreshes | 1.24 us | tt | 14.6 | 19.4 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 9.5, 10.3 | 11.3, stopped at 6.3 |
+| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.0, 4.0 | 4.7, 5.4 |
+| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | about 6 | 5.9 |
+| blk_leak | core, bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 10.1 | 13.7 |
+| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | ss 4.6 (with its operating point hint) | 6.4 / stopped / 6.2 |
+| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | | 3.6 / 3.2 / 3.3 |
+| range | core and SR latch, three servo windows | 1.0 us | ss ff | ff 4.4 | 4.5 / 4.9 |
+| offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | | 1.6-2.3 a seed |
+| blk_hold, blk_bias, delay, stability, noise, seq_bench | block benches | | | | under 1 each |
+
+CI: 68 (08:54 to 10:02, the CI run named above) minutes on 8 cores for the whole of `.ci/run`. Room for the model issue: its
+agreement bench calibrates 18 seeds on the whole circuit (6 at each of tt, ss, ff; 0.63 us
+each, about 7 minutes a seed alone) in place of cal_tran's 6 at tt, so 12 more runs, about 84
+core-minutes, about 11 minutes of CI on 8 cores: 68 + 11 = 79 minutes, over the 75 asked; the pins (17.7 minutes) and refresh (19.4) decks are the longest single runs and set the tail.
 
 ## 3. Set-up
 
-    make sim CORNER=tt     # the whole slicer wakes, calibrates and slices PRBS7 at +-10 mV, 500 MHz
+    make sim CORNER=tt     # the whole slicer wakes past a +15 mV offset and slices 1 Gb/s PRBS7 at +-10 mV
     make test              # layout, the Tcl tests, the sequencer's bench and both sign-offs (what CI runs)
 
 `make test` needs `signoff`, the sign-off command of this machine (`signoff help`): it judges
@@ -131,7 +132,7 @@ kit under `PDK_ROOT`.
 
 Other targets: `make layout` (the drawn core into build/papcal_core.gds, then the project's
 LU.b and M1.e/M2.e measure); `make wake CORNER=ss` (PD falls, calibration runs, READY rises,
-two refreshes); `make seq-test`, `make seq-netlist`, `make seq-sta` (the sequencer). `make
+one refresh); `make seq-test`, `make seq-netlist`, `make seq-sta` (the sequencer). `make
 model` and `make offset-hist` are not built yet. One bench at one corner:
 `signoff sim signoff/papcal.toml BENCH --corner tt` (add `--schematic` for the core's
 schematic).
