@@ -13,10 +13,11 @@ VPIN VPIN 0 0
 VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0
 + 100.6999u 0 100.7u 1m 100.7479u 1m 100.748u 0.1m 100.9559u 0.1m 100.956u 0)
 Xservo DOUT STEP G VOS servo
-* Step cap while the clock runs (R20): breakpoints every 20 ps, 0-692 ns and 100.688-101 us.
-* The tran line's cap would hold over the 100 us stop too: 5e6 steps.
-VTK1 TK1 0 pulse(0 1 0 20p 20p 0 40p 17300)
-VTK2 TK2 0 pulse(0 1 100.688u 20p 20p 0 40p 7800)
+* Step cap while the clock runs (R20): breakpoints every 10 ps, 0-692 ns and 100.688-101 us.
+* The tran line's cap would hold over the 100 us stop too: 5e6 steps. Breakpoints 20 ps apart
+* did not hold the step: drift_zero stopped at 399.9 ns (doc/notes/bench-timestep-too-small.md).
+VTK1 TK1 0 pulse(0 1 0 10p 10p 0 20p 34600)
+VTK2 TK2 0 pulse(0 1 100.688u 10p 10p 0 20p 15600)
 RTK1 TK1 0 1meg
 RTK2 TK2 0 1meg
 .save v(VOS) v(READY) v(xana.w1) v(xana.w2) v(xana.vlo)

@@ -54,8 +54,8 @@ listed in `signoff/pending`.
 | bit errors, PRBS7 at 1 Gb/s, +-10 mV, +15 mV bench offset, 127 samples | 0 | 0 | 0 | 0 | met |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
 | well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.224 / 0.188 | 0.198 / 0.168 | 0.137 / 0.097 | met |
-| drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.051; 7.15 | met |
-| drift, no bench offset (mV) | <= 1 | | | no value (stops at 399.9 ns) | pending |
+| drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.051; 7.15 (0.497; 7.13 after the change below) | met |
+| drift, no bench offset (mV) | <= 1 | | | no value: stopped at 399.9 ns (0.003 after the change below) | met after the change |
 | hold leakage into a well, VDD-0.425 V to VDD, core on the wells (pA) | <= 200 | | | 734 (at VDD) | misses |
 | either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV); switches on (ns) | <= 0.02; 0 | 0.054; 0 | no value (operating point) | 0.079; 0 | misses |
 | VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
@@ -80,10 +80,14 @@ offset the wrong way), the ladder left on in power-down (must miss pd_current), 
 drawn core the well of a load shorted to its tie. In that CI run all three were caught (faults 2 of 2 on the slicer, 1 of 1 on the core).
 
 What changed after that CI run, each checked by one `signoff sim` run and not by a second CI run:
-completion at ss had failed its operating point (completion_packets had no value); its deck now
-gives the wake latches a starting hint, and the same bench at ss then ran to its end
-(completion 0.0548 mV, switches on 0 ns, build/lead/m_comp_ss). pins_static (0.287 mV) and
-drift_zero (stopped) are listed in `signoff/pending`.
+- completion at ss had failed its operating point (completion_packets had no value); its deck
+  now gives the wake latches a starting hint, and the same bench at ss then ran to its end
+  (completion 0.0548 mV, switches on 0 ns, build/lead/m_comp_ss).
+- drift_zero had stopped: the drift decks' step breakpoints are now 10 ps apart, not 20. Both
+  drift decks at ff then ran to their end (build/lead/n_drift, n_drift_zero): drift_zero 0.003
+  mV; drift 0.497 mV, against 0.051 mV in CI, so the drift figure depends on the step (listed in
+  `signoff/pending` as drift-step).
+- pins_static (0.287 mV) is listed in `signoff/pending`.
 
 ## 2. Bench times
 
@@ -102,7 +106,7 @@ Whole-circuit decks run at about 11 minutes a simulated microsecond with the ste
 | calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 7.1 / 6.1 / 7.2 | 9.1 / 7.6 / 8.3 |
 | pins | wake, two refreshes with pin signal, three servo windows | 1.32 us | tt | 14.0 | 17.7 |
 | refresh | wake and six refreshes | 1.24 us | tt | 14.6 | 19.4 |
-| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 9.5, 10.3 | 11.3, stopped at 6.3 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 15.7, 15.7 (10 ps breakpoints) | 11.3, stopped at 6.3 (20 ps breakpoints) |
 | pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.0, 4.0 | 4.7, 5.4 |
 | power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | about 6 | 5.9 |
 | blk_leak | core, bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 10.1 | 13.7 |

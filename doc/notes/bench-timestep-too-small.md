@@ -151,13 +151,17 @@ Not located: which model returned the NaN (this ngspice names only nodes). The s
 breakpoints and the step, not the circuit. Fix: calerr's clock is a breakpoint-free source (a
 tanh of a sine, 35 ps edges, as blk_leak's), held at its level through each stop.
 
-## 8. Open: the drift decks' breakpoint ticks do not cap the step
+## 8. The drift decks' breakpoint ticks did not cap the step
 The drift decks cannot cap the step in their tran line (20 ps over the 100 us stop is 5e6 steps),
-so two pulse sources put breakpoints every 20 ps while the clock runs. In the clean-clone CI run
-of 1f13e1a drift_zero at ff stopped at 399.9 ns ('timestep too small', cause unrecorded) while
-drift (34 mV) ran through. Reruns of that deck to 450 ns (scratch, /tmp/dz): with the tran
-line's cap at 20 ps it ran through, with the ticks and without them; with the ticks and the
-deck's 50 ns cap it had stopped. So the ticks do not do what a cap does (how ngspice handles
-breakpoints 20 ps apart was not read). Not mended in this round: a deck whose step can change
-between the running and the stopped clock (two runs joined by a saved state, or a clock
-that stops at a known point with the cap lifted) is the next step. Row drift_zero stays pending.
+so pulse sources put breakpoints in while the clock runs. In the clean-clone CI run of 1f13e1a,
+with breakpoints every 20 ps, drift_zero at ff stopped at 399.9 ns ('timestep too small', cause
+unrecorded) while drift (34 mV) ran through. Reruns of that deck to 450 ns (scratch, /tmp/dz):
+with the tran line's cap at 20 ps it ran through, with the ticks and without them; with
+breakpoints every 10 ps and the deck's 50 ns cap it ran through. How ngspice treats breakpoints
+20 ps apart was not read.
+
+Fix: breakpoints every 10 ps. Both decks at ff ran to their end (build/lead/n_drift,
+n_drift_zero; 15.7 minutes each): drift_zero 0.003 mV; drift 0.497 mV, where the CI run with the
+20 ps ticks read 0.051 mV. That step change moved the figure by 0.45 mV, far more than the loop's
+fine step: the drift figure depends on the step, which R20 asks never to happen. Both are under
+the 1 mV limit; the cause is not found in this round.
