@@ -116,7 +116,7 @@ Whole-circuit decks run at about 11 minutes a simulated microsecond with the ste
 | offset_raw | core and SR latch, one servo window, 30 seeds | 0.5 us | ss ff | | 1.6-2.3 a seed |
 | blk_hold, blk_bias, delay, stability, noise, seq_bench | block benches | | | | under 1 each |
 
-CI: 68 (08:54 to 10:02, the CI run named above) minutes on 8 cores for the whole of `.ci/run`. Room for the model issue: its
+CI: 68 minutes on 8 cores for the whole of `.ci/run` (08:54 to 10:02, the CI run named above); the drift decks' change after it adds about 10 core-minutes. Room for the model issue: its
 agreement bench calibrates 18 seeds on the whole circuit (6 at each of tt, ss, ff; 0.63 us
 each, about 7 minutes a seed alone) in place of cal_tran's 6 at tt, so 12 more runs, about 84
 core-minutes, about 11 minutes of CI on 8 cores: 68 + 11 = 79 minutes, over the 75 asked; the pins (17.7 minutes) and refresh (19.4) decks are the longest single runs and set the tail.

@@ -26,3 +26,7 @@ over VLO (row drift_well_near_vlo, at most 10), W1 at 1.295 V; over the 100 us s
 
 Not understood: a 4.2 mV change of W1 - W2 would move the offset by about 0.3 mV at the plan's
 sensitivity of about 0.07; the servo saw 0.008 mV. Not looked into further in this round.
+With the drift decks' step breakpoints every 10 ps (bench-timestep-too-small.md section 8) the
+same deck read W1 -0.56 mV, W2 +3.79 mV and an offset of 0.052 mV before and 0.548 mV after:
+drift 0.497 mV (build/lead/n_drift), which fits that sensitivity. The 0.008 and 0.051 mV of the
+20 ps runs do not; the step moved the figure.
