@@ -80,7 +80,8 @@ XL13 b12 b13 VSS papcal_bias_ru
 XL14 b13 b14 VSS papcal_bias_ru
 XL15 b14 b15 VSS papcal_bias_ru
 XL16 b15 A VSS papcal_bias_ru
-* ladder sink: two unit sinks (separate instances) under one cascode, 20 uA
+* ladder sink: two unit sinks (separate instances) under their cascodes, 20 uA; cascodes 4u/0.2u,
+* so VC's 0.8 uA branch has little gate to charge after PD_A falls
 XMK1 A VC y VSS sg13_lv_nmos w=4u l=0.2u
 XMK2 A VC y VSS sg13_lv_nmos w=4u l=0.2u
 XMS1 y VBN VSS VSS sg13_lv_nmos w=2u l=1u
