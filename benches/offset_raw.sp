@@ -1,11 +1,14 @@
 * ----------------------------------------------------------------------------------------------
 * offset_raw: uncalibrated offset, wells at VREST
 * ----------------------------------------------------------------------------------------------
-* Servo: 24 coarse cycles of 1 mV, then 236 of 0.1 mV; scripts/servo.tcl averages the last 64.
-* Seed 28 at ss needed more than 136 fine cycles to settle.
+* Servo steps: 4, 1, 0.3, 0.1 mV for 12, 8, 8, 84 cycles (reach 48 mV, the rail).
+* Figure: scripts/servo.tcl, the last 64 cycles averaged.
+* Stop: tend, 228 ns (the tran line's).
+* A 1 mV coarse step reached only 24 mV in its 24 cycles: seed 28 at ss then slewed on 0.1 mV.
 .include benches/servo.inc
-.param tclk=2n ncoarse=24 nfine=236
-.param tend={(ncoarse+nfine+2)*tclk}
+.param tclk=2n n4=12 n1=8 n03=8 nfine=84
+.param t1={n4*tclk+0.25n} t03={(n4+n1)*tclk+0.25n} tf={(n4+n1+n03)*tclk+0.25n}
+.param tend={(n4+n1+n03+nfine+2)*tclk}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 * bias: the bench feeds VBN as papcal_bias would (10 uA into a w=2u l=1u diode)
@@ -18,7 +21,7 @@ VCAL CAL 0 0
 VCLK CLK 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
 VCLKEN CLKEN 0 {vdd}
 * servo and the lane's 200 ohm sources
-VSTEP STEP 0 pwl(0 1m {ncoarse*tclk+0.2n} 1m {ncoarse*tclk+0.3n} 0.1m)
+VSTEP STEP 0 pwl(0 4m {t1-50p} 4m {t1+50p} 1m {t03-50p} 1m {t03+50p} 0.3m {tf-50p} 0.3m {tf+50p} 0.1m)
 Xstrobe G servo_strobe
 Xservo DOUT STEP G VOS servo
 EP INPS 0 vol = 'vcm + v(VOS)/2'
@@ -31,11 +34,11 @@ CLP DOUT 0 10f
 CLN DOUTB 0 10f
 .save v(VOS) v(DOUT)
 .control
-tran 2n 524n 0 10p
+tran 2n 228n 0 10p
 linearize V(VOS)
 let vos = v(vos)
 let rail = 0*vos + 48m
-let win = (time gt 0.1n) and (time lt 524n)
+let win = (time gt 0.1n) and (time lt 228n)
 set wr_singlescale
 set wr_vecnames
 wrdata servo_offset_mv.dat vos rail win

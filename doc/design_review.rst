@@ -79,7 +79,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - even-finger loads, source inside; hold caps 4.5 pF
      - drift (one well near VLO) and drift_zero (no bench offset), ff; rows drift, drift_well_near_vlo, drift_zero
      - drift 0.051 mV, low well 7.1 mV from VLO (34 mV bench offset), ff, CI; drift_zero no value (stopped at 399.9 ns), CI; with 10 ps step breakpoints drift 0.497 mV, drift_zero 0.003 mV, sim (build/lead/n_drift*)
-     - met; the figure depends on the step (pending drift-step)
+     - met; the figure moves with the step under reltol 1e-3 at ff, not at the kit's reltol (pending reltol-band, doc/notes/bench-timestep-too-small.md section 9)
    * - R8
      - Pelgrom per device, not per pair
      - moderate
@@ -170,7 +170,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - step capped at 20 ps in every whole-circuit deck, reltol 1e-3 the one loosening, trtol left at 1; the bridges' X band removed (doc/notes/bench-timestep-too-small.md section 6, bench-cosim-x-clock.md)
      - every whole-circuit bench in CI; wake_neg at tt with 10 ps and with the kit's reltol 1e-4
      - 32 of 33 whole-circuit runs to their end in CI; drift_zero at ff stopped at 399.9 ns with 20 ps breakpoints, and ran through with 10 ps ones (sim); calerr's stop at 168.5 ns mended by a breakpoint-free clock; o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / the kit's reltol, sim (build/lead/f_wn*)
-     - met after the drift decks' change, by single runs; drift-step pending
+     - met after the drift decks' change, by single runs; at ff reltol 1e-3 leaves servo-window figures in a band about 0.55 mV wide (reltol-band pending)
    * - R21
      - the bias pin left the lane's source no headroom (0.183 V at ss)
      - moderate

@@ -86,7 +86,7 @@ What changed after that CI run, each checked by one `signoff sim` run and not by
 - drift_zero had stopped: the drift decks' step breakpoints are now 10 ps apart, not 20. Both
   drift decks at ff then ran to their end (build/lead/n_drift, n_drift_zero): drift_zero 0.003
   mV; drift 0.497 mV, against 0.051 mV in CI, so the drift figure depends on the step (listed in
-  `signoff/pending` as drift-step).
+  `signoff/pending` as reltol-band: the cause is reltol 1e-3 at ff, doc/notes/bench-timestep-too-small.md section 9).
 - pins_static (0.287 mV) is listed in `signoff/pending`.
 
 ## 2. Bench times

@@ -91,3 +91,18 @@ accepted points, 1950 against 2621 rejected. About 12 %.
   within 0.80 mV of VREST at every READY, but took 22.0 minutes (build/lead/refresh10_tt), over
   the 20-minute bound and near signoff's 30 minutes under CI's load. Six refreshes now, 1.24 us.
 - wake_neg and cal_tran: one 96-cycle window, 0.63 us.
+
+## Fourth round: offset_raw's servo in steps
+
+**Seen.** The clean-clone CI of 908c2d4 took 79 minutes (after the drift decks' 10 ps
+breakpoints), over the 75 asked; offset_raw's 60 runs were 113 of the spec's 400 core-minutes
+in the CI run of 1f13e1a: 524 ns each, 24 cycles of 1 mV then 236 of 0.1 mV, because a seed
+past the 24 mV that the coarse cycles reach slewed at 0.1 mV a cycle.
+
+**Change.** Steps of 4, 1, 0.3 and 0.1 mV for 12, 8, 8 and 84 cycles (reach 48 mV, the rail):
+228 ns, the last 64 cycles averaged as before.
+
+**Check.** Both corners, 30 seeds each (build/lead/o_raw_ss, o_raw_ff): sigma 5.2529 / 5.1944 mV
+against 5.2549 / 5.1918 in the CI run of 1f13e1a; seed by seed within 0.047 mV at ss and
+0.081 mV at ff (seed 18), under the servo's 0.1 mV step. About 0.75 minutes a seed with eight
+runs on the eight cores, against 1.6-2.3 in that CI run.

@@ -165,3 +165,37 @@ n_drift_zero; 15.7 minutes each): drift_zero 0.003 mV; drift 0.497 mV, where the
 20 ps ticks read 0.051 mV. That step change moved the figure by 0.45 mV, far more than the loop's
 fine step: the drift figure depends on the step, which R20 asks never to happen. Both are under
 the 1 mV limit; the cause is not found in this round.
+
+## 9. The drift figure's step dependence: reltol 1e-3 at ff, not the step
+Seen: drift read 0.051 mV in the CI run of 1f13e1a (breakpoints every 20 ps) and 0.497 mV with
+breakpoints every 10 ps (section 8). Both runs' wells were the same to 0.02 mV at 680 ns and
+their after-windows agreed (0.552 / 0.548 mV); only the before-window differed (0.501 / 0.052).
+
+Runs: the drift deck at ff cut at 700 ns (scratch, build/lead/ds; one thread each), the before
+window's offset by scripts/servo.tcl:
+
+| step setting | reltol | offset before, mV | W1 at 420 ns, V |
+|---|---|---|---|
+| breakpoints every 10 ps (as committed) | 1e-3 | 0.0517 | 1.292884 |
+| breakpoints every 20 ps (as in CI) | 1e-3 | 0.5009 | 1.292900 |
+| no breakpoints, tran cap 20 ps | 1e-3 | -0.0762 | 1.293740 |
+| no breakpoints, tran cap 10 ps | 1e-3 | 0.1909 | 1.292419 |
+| breakpoints every 10 ps | 1e-4 (the kit's) | -0.0516 | 1.293826 |
+| breakpoints every 20 ps | 1e-4 (the kit's) | -0.0517 | 1.293824 |
+
+Cause: with reltol 1e-3, Newton accepts node errors of about 1 mV on 1 V nodes, and the latch
+resolves 0.1 mV steps. In hold at ff the servo then rests anywhere in a band about 0.55 mV wide
+(0.4-0.6 mV in one run, 0.005-0.105 mV in another, the wells the same). At the kit's reltol the
+two step settings agree to 0.0001 mV. The tt check of section 6 (wake_neg, 0.034 mV) did not
+show it; ff does.
+
+Tried: the kit's reltol for the servo windows only (`stop when`, `option reltol=1e-4`, `resume`).
+ngspice kept reltol at 1e-3 (its `option` listing) and the resumed run ended with 'Too many
+iterations without convergence'. Not usable.
+
+Cost of the kit's reltol: 16 minutes against 11 for the 700 ns deck (five to eight runs on the
+eight cores), about 1.45 times; the drift decks would pass the 20-minute bound.
+
+Open: every servo-window figure at ff (residual, residual_neg, drift) carries this band, all
+far under their 1 mV limits; pins_static at tt (0.287 mV) may be the same, not tested. Listed in
+`signoff/pending` as reltol-band.
