@@ -11,7 +11,7 @@ papcal: design review findings
 R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
 third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
 specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review.
-Figures marked CI come from the clean-clone CI run of 1f13e1a named in the README's results;
+Figures marked CI come from the clean-clone CI run of 343d198 named in the README's results;
 ``sim`` marks a single ``signoff sim`` run of this round, named by its folder under build/.
 
 2. Findings
@@ -78,14 +78,14 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - even-finger loads, source inside; hold caps 4.5 pF
      - drift (one well near VLO) and drift_zero (no bench offset), ff; rows drift, drift_well_near_vlo, drift_zero
-     - drift 0.051 mV, low well 7.1 mV from VLO (34 mV bench offset), ff, CI; drift_zero no value (stopped at 399.9 ns), CI; with 10 ps step breakpoints drift 0.497 mV, drift_zero 0.003 mV, sim (build/lead/n_drift*)
+     - drift 0.497 mV, low well 7.1 mV from VLO (34 mV bench offset), ff, CI; drift_zero 0.003 mV, ff, CI; with the 20 ps breakpoints of the CI run of 1f13e1a drift read 0.051 mV
      - met; the figure moves with the step under reltol 1e-3 at ff, not at the kit's reltol (pending reltol-band, doc/notes/bench-timestep-too-small.md section 9)
    * - R8
      - Pelgrom per device, not per pair
      - moderate
      - input pair W*L = 5 um^2 a device
      - noise prints cin_ff (row cin, at most 80 fF); offset_raw rows and goals
-     - cin 49.97-50.65 fF; raw sigma 5.25 mV (ss), 5.19 mV (ff) on the extracted core; range / 3 sigma 1.82 (ss), 2.47 (ff), CI
+     - cin 49.97-50.65 fF; raw sigma 5.25 mV (ss), 5.19 mV (ff) on the extracted core; range / 3 sigma 1.82 (ss), 2.46 (ff), CI
      - met
    * - R9
      - the offset servo could not reach a 3 sigma die
@@ -106,7 +106,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - completion read as SP - SN (a threshold above the plateau) in papcal_pump
      - completion: SP = SN held at 0.45-0.60 V through CLKL high, coarse and fine (rows completion, completion_packets)
-     - no well switch on (0 ns); wells moved 0.054 / 0.079 mV at tt / ff, CI; ss 0.055 mV after its operating-point hint, sim (build/lead/m_comp_ss)
+     - no well switch on (0 ns); wells moved 0.054 / 0.055 / 0.079 mV at tt / ss / ff, CI
      - completion_packets met; completion misses; pending
    * - R12
      - the power bench with the sequencer on transistor cells runs past CI's time
@@ -135,7 +135,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - a wake latch in papcal_wellhold (set by PD_A, cleared by PRESET) holds the clamp's sink, VLO's and the wells' ties until PRESET; the ladder's top switch waits for VBN; PRESET after a 32-cycle bias-settle count in the sequencer; guards' tails unswitched with 54 fF on t, their output stage cut at its source when off (doc/notes/wake-followers-and-preset-16ns.md, guard-tail-node.md)
      - wake: lowest and highest of 27 nodes (followers, wells, guards' and pump's inner nodes) over a wake and a refresh (rows wake_node_low, wake_node_high, every corner); blk_hold prints the same at block level; tests/seq: PRESET exactly 32 cycles after PD_A falls (row seq_bench)
      - lowest -0.064 / -0.064 / -0.061 V, highest 0.102 / 0.121 / 0.086 V over VDD at tt / ss / ff (the pump's switched nodes, R17); peak supply current 4.1 mA at tt (build/lead/k_wake_tt, sim; 5.5 mA at review), CI
-     - low met; high misses at tt and ss; pending
+     - low met; high misses at tt and ss; three attempts on the pump's switched nodes, best 0.107 V at ss, not adopted (doc/notes/pump-switched-node-overshoot.md); pending
    * - R16
      - the floor is a sampled comparison with an unbudgeted offset
      - serious
@@ -169,8 +169,8 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - step capped at 20 ps in every whole-circuit deck, reltol 1e-3 the one loosening, trtol left at 1; the bridges' X band removed (doc/notes/bench-timestep-too-small.md section 6, bench-cosim-x-clock.md)
      - every whole-circuit bench in CI; wake_neg at tt with 10 ps and with the kit's reltol 1e-4
-     - 32 of 33 whole-circuit runs to their end in CI; drift_zero at ff stopped at 399.9 ns with 20 ps breakpoints, and ran through with 10 ps ones (sim); calerr's stop at 168.5 ns mended by a breakpoint-free clock; o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / the kit's reltol, sim (build/lead/f_wn*)
-     - met after the drift decks' change, by single runs; at ff reltol 1e-3 leaves servo-window figures in a band about 0.55 mV wide (reltol-band pending)
+     - 33 of 33 whole-circuit runs to their end in CI (drift_zero at ff had stopped at 399.9 ns with 20 ps breakpoints in the CI run of 1f13e1a); calerr's stop at 168.5 ns mended by a breakpoint-free clock; o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / the kit's reltol, sim (build/lead/f_wn*); drift deck at ff, before-window 0.052 / 0.501 mV at 10 / 20 ps breakpoints with reltol 1e-3, -0.0516 / -0.0517 mV with the kit's 1e-4, sim (build/lead/ds)
+     - stops met; at ff reltol 1e-3 leaves servo-window figures in a band about 0.55 mV wide (reltol-band pending)
    * - R21
      - the bias pin left the lane's source no headroom (0.183 V at ss)
      - moderate
@@ -197,7 +197,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - none found; XSPICE's input limit set out of reach, which only made ngspice name a node (ibias, the first node it tests); pivrel 0.1, klu and cshunt moved stops (doc/notes/bench-timestep-too-small.md)
      - every whole-circuit bench; a stopped run gives no value and fails its rows
-     - see R20: one run of 33 stops in CI (drift_zero ff)
+     - see R20: no run stops in CI
      - see R20
    * - C4
      - the latch decided too late at ss and the pump did not wait for it (this issue's review)

@@ -106,3 +106,6 @@ past the 24 mV that the coarse cycles reach slewed at 0.1 mV a cycle.
 against 5.2549 / 5.1918 in the CI run of 1f13e1a; seed by seed within 0.047 mV at ss and
 0.081 mV at ff (seed 18), under the servo's 0.1 mV step. About 0.75 minutes a seed with eight
 runs on the eight cores, against 1.6-2.3 in that CI run.
+
+**CI.** The clean-clone CI of 343d198: 58 minutes, offset_raw 49 core-minutes of the spec's 350
+(README section 2).
