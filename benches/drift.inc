@@ -13,6 +13,7 @@ VPIN VPIN 0 0
 VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 685.9n 0.1m 686n 0
 + 100.6999u 0 100.7u 1m 100.7479u 1m 100.748u 0.1m 100.9559u 0.1m 100.956u 0)
 Xservo DOUT STEP G VOS servo
+Xdith STEP DITH dither
 * Step cap while the clock runs (R20): breakpoints every 10 ps, 0-692 ns and 100.688-101 us.
 * The tran line's cap would hold over the 100 us stop too: 5e6 steps. Breakpoints 20 ps apart
 * did not hold the step: drift_zero stopped at 399.9 ns (doc/notes/bench-timestep-too-small.md).

@@ -21,6 +21,7 @@ VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 621.9n 0.1m 622n 0
 + 1121.9n 0 1122n 1m 1169.9n 1m 1170n 0.1m 1313.9n 0.1m 1314n 0)
 Xstrobe G servo_strobe
 Xservo DOUT STEP G VOS servo
+Xdith STEP DITH dither
 .save v(VOS) v(READY) v(CAL) v(CAL_ERR) v(VHALF)
 .control
 alter @pair_m1[delvto] = 15m

@@ -16,9 +16,10 @@ IB VDD IBIAS pwl(0 0 10n 0 10.03n 10u)
 * Wire and pad of the lane's bias line: an ideal source into gates alone stopped seeds with
 * 'timestep too small' at IBIAS (doc/notes/bench-timestep-too-small.md).
 CIB IBIAS 0 100f
-* lane's sources: 200 ohm each side at vcm
-EP INPS 0 vol = 'vcm + (v(VOS) + v(VPIN))/2'
-EN INNS 0 vol = 'vcm - (v(VOS) + v(VPIN))/2'
+* lane's sources: 200 ohm each side at vcm; DITH from a deck's dither (benches/servo.inc), else 0
+RDITH DITH 0 1meg
+EP INPS 0 vol = 'vcm + (v(VOS) + v(VPIN) + v(DITH))/2'
+EN INNS 0 vol = 'vcm - (v(VOS) + v(VPIN) + v(DITH))/2'
 RSP INPS INP 200
 RSN INNS INN 200
 Xana VDD VSS INP INN CLK IBIAS DOUT DOUTB PD_A CLKEN PRESET CAL GEAR papcal_analog

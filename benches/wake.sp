@@ -14,6 +14,7 @@ VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 621.9n 0.1m 622n 0
 + 775.9n 0 776n 1m 823.9n 1m 824n 0.1m 967.9n 0.1m 968n 0)
 Xstrobe G servo_strobe
 Xservo DOUT STEP G VOS servo
+Xdith STEP DITH dither
 * node range (R15): the followers' nodes, the wells, the guards' and the pump's inner nodes
 .save v(VOS) v(READY) v(PRESET) v(CAL_ERR) v(VHALF) v(VDD) i(VDD) v(xana.vrest)
 .save v(xana.vlor) v(xana.vlo) v(xana.w1) v(xana.w2) v(xana.vbn) v(xana.xhold.s) v(xana.xhold.wp)

@@ -11,4 +11,5 @@ VPIN VPIN 0 0
 VSTEP STEP 0 pwl(0 0 429.9n 0 430n 1m 477.9n 1m 478n 0.1m 621.9n 0.1m 622n 0)
 Xstrobe G servo_strobe
 Xservo DOUT STEP G VOS servo
+Xdith STEP DITH dither
 .save v(VOS) v(READY) v(CAL_ERR) v(VHALF)

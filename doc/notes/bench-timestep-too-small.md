@@ -199,3 +199,26 @@ eight cores), about 1.45 times; the drift decks would pass the 20-minute bound.
 Open: every servo-window figure at ff (residual, residual_neg, drift) carries this band, all
 far under their 1 mV limits; pins_static at tt (0.287 mV) may be the same, not tested. Listed in
 `signoff/pending` as reltol-band.
+
+## 10. A dithered servo
+Seen (section 9): with reltol 1e-3 the servo locked into alternating decisions anywhere in a
+band about 0.55 mV wide. A servo stepping 0.1 mV on a latch whose threshold shifts with the
+previous decision rests anywhere the alternation sustains itself.
+
+Fix: a dither on the input while the servo is fine (benches/servo.inc, subckt dither): uniform
++-0.6 mV, one value a cycle from a Weyl sequence, set 1.2 ns after each clock edge. Each decision
+then follows a decision of no fixed sign, and the servo settles where decisions balance on
+average. The same 700 ns drift deck at ff (build/lead/ds), offset before:
+
+| step setting | reltol | no dither, mV | dither, mV |
+|---|---|---|---|
+| breakpoints every 10 ps | 1e-3 | 0.0517 | 0.3490 |
+| breakpoints every 20 ps | 1e-3 | 0.5009 | 0.3491 |
+| breakpoints every 10 ps | 1e-4 (the kit's) | -0.0516 | -0.1799 |
+| breakpoints every 20 ps | 1e-4 (the kit's) | -0.0517 | -0.1803 |
+
+With the dither the step no longer moves the reading at either reltol. The two reltols still
+differ, by 0.53 mV: their wakes ended in different states (W1 0.94 mV and W2 1.73 mV apart at
+420 ns), so the calibration's own end at ff depends on reltol as well; that part stays in
+`signoff/pending` as reltol-band. At the kit's reltol the dither moved the reading 0.13 mV
+from the alternating servo's, on the same wells.
