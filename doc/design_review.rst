@@ -11,7 +11,7 @@ papcal: design review findings
 R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
 third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
 specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review.
-Figures marked CI come from the clean-clone CI run of 343d198 named in the README's results;
+Figures marked CI come from the clean-clone CI run of c7f6789 named in the README's results;
 ``sim`` marks a single ``signoff sim`` run of this round, named by its folder under build/.
 
 2. Findings
@@ -43,8 +43,8 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - series switches and CAL join in papcal_preamp
      - cal_pins: a refresh with +-50 mV PRBS7 on the pins, one with a static 10 mV (rows pins_prbs, pins_static, at most 0.2 mV, tt)
-     - 0.054 mV (PRBS7), 0.287 mV (static), CI
-     - pins_prbs met; pins_static misses; pending
+     - 0.044 mV (PRBS7), 0.092 mV (static), CI, with the servo's dither; 0.287 mV (static) without it in the CI runs of 1f13e1a and 343d198
+     - met
    * - R3
      - limit cycle larger than the agreement limit
      - serious
@@ -57,7 +57,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - common-mode loop in papcal_pump (two pairs, drains crossed)
      - wake: row well_cm at READY; refresh10: row well_cm_refresh over a wake and ten refreshes (at most 20 mV)
-     - well_cm 0.74 / 2.53 / 1.04 mV at tt / ss / ff; over a wake and six refreshes 0.75 mV (ten refreshes: 0.80 mV, build/lead/refresh10_tt, sim), CI
+     - well_cm 0.74 / 2.97 / 1.02 mV at tt / ss / ff; over a wake and six refreshes 0.59 mV (ten refreshes: 0.80 mV, build/lead/refresh10_tt, sim), CI
      - met
    * - R5
      - power-down waits for a clock that may be stopped
@@ -78,8 +78,8 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - even-finger loads, source inside; hold caps 4.5 pF
      - drift (one well near VLO) and drift_zero (no bench offset), ff; rows drift, drift_well_near_vlo, drift_zero
-     - drift 0.497 mV, low well 7.1 mV from VLO (34 mV bench offset), ff, CI; drift_zero 0.003 mV, ff, CI; with the 20 ps breakpoints of the CI run of 1f13e1a drift read 0.051 mV
-     - met; the figure moves with the step under reltol 1e-3 at ff, not at the kit's reltol (pending reltol-band, doc/notes/bench-timestep-too-small.md section 9)
+     - drift 0.525 mV, low well 7.1 mV from VLO (34 mV bench offset), ff, CI; drift_zero 0.053 mV, ff, CI; before the servo's dither drift read 0.051 mV (20 ps breakpoints, CI of 1f13e1a) and 0.497 mV (10 ps, CI of 343d198)
+     - met; the reading no longer moves with the step (dithered servo, doc/notes/bench-timestep-too-small.md sections 9 and 10)
    * - R8
      - Pelgrom per device, not per pair
      - moderate
@@ -134,7 +134,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - a wake latch in papcal_wellhold (set by PD_A, cleared by PRESET) holds the clamp's sink, VLO's and the wells' ties until PRESET; the ladder's top switch waits for VBN; PRESET after a 32-cycle bias-settle count in the sequencer; guards' tails unswitched with 54 fF on t, their output stage cut at its source when off (doc/notes/wake-followers-and-preset-16ns.md, guard-tail-node.md)
      - wake: lowest and highest of 27 nodes (followers, wells, guards' and pump's inner nodes) over a wake and a refresh (rows wake_node_low, wake_node_high, every corner); blk_hold prints the same at block level; tests/seq: PRESET exactly 32 cycles after PD_A falls (row seq_bench)
-     - lowest -0.064 / -0.064 / -0.061 V, highest 0.102 / 0.121 / 0.086 V over VDD at tt / ss / ff (the pump's switched nodes, R17); peak supply current 4.1 mA at tt (build/lead/k_wake_tt, sim; 5.5 mA at review), CI
+     - lowest -0.066 / -0.066 / -0.061 V, highest 0.102 / 0.120 / 0.086 V over VDD at tt / ss / ff (the pump's switched nodes, R17); peak supply current 4.1 mA at tt (build/lead/k_wake_tt, sim; 5.5 mA at review), CI
      - low met; high misses at tt and ss; three attempts on the pump's switched nodes, best 0.107 V at ss, not adopted (doc/notes/pump-switched-node-overshoot.md); pending
    * - R16
      - the floor is a sampled comparison with an unbudgeted offset
@@ -167,10 +167,10 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
    * - R20
      - whole-circuit decks stopped with 'timestep too small'
      - serious
-     - step capped at 20 ps in every whole-circuit deck, reltol 1e-3 the one loosening, trtol left at 1; the bridges' X band removed (doc/notes/bench-timestep-too-small.md section 6, bench-cosim-x-clock.md)
+     - step capped at 20 ps in every whole-circuit deck, reltol 1e-3 the one loosening, trtol left at 1; the bridges' X band removed; servo windows dithered +-0.6 mV (doc/notes/bench-timestep-too-small.md sections 6 and 10, bench-cosim-x-clock.md)
      - every whole-circuit bench in CI; wake_neg at tt with 10 ps and with the kit's reltol 1e-4
      - 33 of 33 whole-circuit runs to their end in CI (drift_zero at ff had stopped at 399.9 ns with 20 ps breakpoints in the CI run of 1f13e1a); calerr's stop at 168.5 ns mended by a breakpoint-free clock; o1 0.3376 / 0.3038 / 0.3348 mV at 20 ps / 10 ps / the kit's reltol, sim (build/lead/f_wn*); drift deck at ff, before-window 0.052 / 0.501 mV at 10 / 20 ps breakpoints with reltol 1e-3, -0.0516 / -0.0517 mV with the kit's 1e-4, sim (build/lead/ds)
-     - stops met; at ff reltol 1e-3 leaves servo-window figures in a band about 0.55 mV wide (reltol-band pending)
+     - stops met; servo windows dithered, so their readings no longer move with the step; the wake's end state at ff still moves about 0.5 mV of offset between reltol 1e-3 and 1e-4 (reltol-band pending)
    * - R21
      - the bias pin left the lane's source no headroom (0.183 V at ss)
      - moderate
@@ -183,7 +183,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - a bench offset inside the input short (XM1 delvto), set on the extracted core by scripts/pair_offset.tcl
      - wake (+15 mV) and wake_neg (-15 mV): rows residual, residual_neg (at most 1 mV), cal_err_wake, cal_err_wake_neg, wake, wake_neg
-     - wake READY 402.5 ns at every corner, residual 0.134 / 0.130 / 0.261 mV; wake_neg 0.066 / 0.337 / 0.238 mV; CAL_ERR 0, CI
+     - wake READY 402.5 ns at every corner, residual 0.048 / 0.207 / 0.141 mV; wake_neg 0.106 / 0.135 / 0.276 mV; CAL_ERR 0, CI
      - met
    * - C2
      - CAL_REQ was neither a level nor an edge

@@ -28,7 +28,7 @@ The blocks and their signals:
 ## 1. Results
 
 Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
-343d198 on 2026-12-25 (12:59 to 13:57, 58 minutes; verdict SIGNOFF OPEN, rc 0: every item not met
+c7f6789 on 2026-12-25 (14:47 to 15:43, 56 minutes; verdict SIGNOFF OPEN, rc 0: every item not met
 stands in `signoff/pending`). The core (preamp and latch) is extracted from its drawn layout in
 every bench; the other blocks are schematics. tt = 1.2 V 27 C, ss = 1.08 V -20 C, ff = 1.32 V
 85 C. Every whole-circuit run of that CI ran to its end, at every corner and seed.
@@ -42,21 +42,21 @@ listed in `signoff/pending`.
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | | 5.25; 1.82 | 5.19; 2.46 | met |
 | wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.134 | 0.130 | 0.261 | met |
-| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.066 | 402.5; 0.337 | 402.5; 0.238 | met |
+| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.048 | 0.207 | 0.141 | met |
+| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.106 | 402.5; 0.135 | 402.5; 0.276 | met |
 | CAL_ERR after either wake | 0 | 0 | 0 | 0 | met |
-| lowest node over a wake and a refresh, 27 nodes (V) | >= -0.1 | -0.064 | -0.064 | -0.061 | met |
-| highest node less VDD, the same (V) | <= 0.1 | 0.102 | 0.121 | 0.086 | tt, ss miss (pump nodes, R17) |
+| lowest node over a wake and a refresh, 27 nodes (V) | >= -0.1 | -0.066 | -0.066 | -0.061 | met |
+| highest node less VDD, the same (V) | <= 0.1 | 0.102 | 0.120 | 0.086 | tt, ss miss (pump nodes, R17) |
 | wells at the end of PRESET vs VREST (mV) | <= 5 | 52.8 | 91.0 | 20.6 | misses |
-| wells' common mode at READY vs VREST (mV) | <= 20 | 0.74 | 2.53 | 1.04 | met |
-| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.75; 7 | | | met |
-| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | 0.037 to 0.333 | | | met |
-| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.054 / 0.287 | | | static misses |
+| wells' common mode at READY vs VREST (mV) | <= 20 | 0.74 | 2.97 | 1.02 | met |
+| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.59; 7 | | | met |
+| calibrated offset, kit mismatch, 6 seeds (mV) | +-1 | -0.069 to 0.275 | | | met |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.044 / 0.092 | | | met |
 | bit errors, PRBS7 at 1 Gb/s, +-10 mV, +15 mV bench offset, 127 samples | 0 | 0 | 0 | 0 | met |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
 | well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.224 / 0.188 | 0.198 / 0.168 | 0.137 / 0.097 | met |
-| drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.497; 7.13 | met (reltol-band) |
-| drift, no bench offset (mV) | <= 1 | | | 0.003 | met |
+| drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.525; 7.13 | met |
+| drift, no bench offset (mV) | <= 1 | | | 0.053 | met |
 | hold leakage into a well, VDD-0.425 V to VDD, core on the wells (pA) | <= 200 | | | 734 (at VDD) | misses |
 | either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV); switches on (ns) | <= 0.02; 0 | 0.054; 0 | 0.055; 0 | 0.079; 0 | misses |
 | VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
@@ -80,11 +80,11 @@ inputs swapped (must miss errors_tt: at 1 Gb/s with +15 mV in the short, the loo
 offset the wrong way), the ladder left on in power-down (must miss pd_current), and on the
 drawn core the well of a load shorted to its tie. In that CI run all three were caught (faults 2 of 2 on the slicer, 1 of 1 on the core).
 
-Servo-window figures at ff (residual, residual_neg, drift) carry a numerical band about 0.55 mV
-wide from the whole-circuit decks' reltol of 1e-3: at the kit's reltol the drift deck's
-before-window no longer moves with the step (doc/notes/bench-timestep-too-small.md section 9;
-`signoff/pending`, reltol-band). The readings above are under their 1 mV limits; the drift deck
-has not been run to its end at the kit's reltol.
+Servo windows run with a dither of +-0.6 mV on the input while the servo is fine (benches/servo.inc):
+without it a servo in alternating decisions rested anywhere in a band about 0.55 mV wide, and
+the drift and pins_static readings moved with the step (doc/notes/bench-timestep-too-small.md
+sections 9 and 10). The wake's own end state at ff still differs between reltol 1e-3 and the
+kit's 1e-4 by about 0.5 mV of offset (`signoff/pending`, reltol-band).
 
 ## 2. Bench times
 
@@ -96,30 +96,30 @@ Whole-circuit decks run at about 11 minutes a simulated microsecond with the ste
 
 | bench | what it runs | simulated | corners | minutes a corner, alone | in CI |
 |---|---|---|---|---|---|
-| wake | wake, a servo window, one refresh, the final window | 0.97 us | tt ss ff | 11.2 / 10.1 / 11.6 | 13.6 / 11.8 / 14.6 |
-| wake_neg | wake, one servo window | 0.63 us | tt ss ff | 7.0 / 5.8 / not run | 9.2 / 8.1 / 9.7 |
-| errors | wake, 127 samples of 1 Gb/s PRBS7 | 0.69 us | tt ss ff | 7.4 / 6.4 / 8.1 | 9.8 / 8.4 / 10.5 |
-| cal_tran | wake, one servo window, 6 seeds | 0.63 us | tt | 6.7 a seed | 8.3-9.2 a seed |
-| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 7.1 / 6.1 / 7.2 | 7.7 / 6.5 / 8.4 |
-| pins | wake, two refreshes with pin signal, three servo windows | 1.32 us | tt | 14.0 | 16.8 |
-| refresh | wake and six refreshes | 1.24 us | tt | 14.6 | 17.3 |
-| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 15.7, 15.7 | 13.0, 12.5 |
-| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.0, 4.0 | 5.0, 5.0 |
-| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | about 6 | 6.4 |
-| blk_leak | core, bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 10.1 | 12.7 |
-| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | ss 4.6 | 5.3 / 5.8 / 5.3 |
-| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | | 3.3 / 2.9 / 3.0 |
-| range | core and SR latch, three servo windows | 1.0 us | ss ff | ff 4.4 | 4.6 / 4.9 |
-| offset_raw | core and SR latch, one servo window in 4/1/0.3/0.1 mV steps, 30 seeds | 0.23 us | ss ff | about 0.75 a seed (eight runs at once) | 0.7-1.0 a seed |
+| wake | wake, a servo window, one refresh, the final window | 0.97 us | tt ss ff | 11.2 / 10.1 / 11.6 | 11.6 / 10.3 / 12.6 |
+| wake_neg | wake, one servo window | 0.63 us | tt ss ff | 7.0 / 5.8 / not run | 8.0 / 6.8 / 8.1 |
+| errors | wake, 127 samples of 1 Gb/s PRBS7 | 0.69 us | tt ss ff | 7.4 / 6.4 / 8.1 | 8.5 / 7.2 / 9.1 |
+| cal_tran | wake, one servo window, 6 seeds | 0.63 us | tt | 6.7 a seed | 7.6-8.0 a seed |
+| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 7.1 / 6.1 / 7.2 | 7.7 / 6.3 / 8.5 |
+| pins | wake, two refreshes with pin signal, three servo windows | 1.32 us | tt | 14.0; 17.2 with the dither | 16.7 |
+| refresh | wake and six refreshes | 1.24 us | tt | 14.6 | 17.8 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 15.7, 15.7 | 10.9, 12.2 |
+| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.0, 4.0 | 4.4, 4.8 |
+| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | about 6 | 5.5 |
+| blk_leak | core, bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 10.1 | 12.4 |
+| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | ss 4.6 | 5.5 / 5.8 / 5.1 |
+| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | | 2.8 / 2.7 / 2.9 |
+| range | core and SR latch, three servo windows | 1.0 us | ss ff | ff 4.4 | 4.8 / 5.2 |
+| offset_raw | core and SR latch, one servo window in 4/1/0.3/0.1 mV steps, 30 seeds | 0.23 us | ss ff | about 0.75 a seed (eight runs at once) | 0.7-0.9 a seed |
 | blk_hold, blk_bias, delay, stability, noise, seq_bench | block benches | | | | under 1 each |
 
-CI: 58 minutes on 8 cores for the whole of `.ci/run` (12:59 to 13:57, the CI run named above):
-the slicer's spec 49 minutes (350 core-minutes of benches), its planted faults 8 minutes, the
-rest about 1. offset_raw's stepped servo took its 60 runs from 113 to 49 core-minutes
+CI: 56 minutes on 8 cores for the whole of `.ci/run` (14:47 to 15:43, the CI run named above):
+the slicer's spec 47 minutes (324 core-minutes of benches), its planted faults 9 minutes, the
+rest under 1. offset_raw's stepped servo took its 60 runs from 113 to 48 core-minutes
 (doc/notes/bench-sim-time.md, fourth round). Room for the model issue: its agreement bench
-calibrates 18 seeds on the whole circuit (6 at each of tt, ss, ff; 0.63 us each, about 9
-minutes a seed in CI) in place of cal_tran's 6 at tt, so 12 more runs, about 107 core-minutes,
-about 15 minutes on 8 cores: 58 + 15 = 73 minutes, inside the 75 asked.
+calibrates 18 seeds on the whole circuit (6 at each of tt, ss, ff; 0.63 us each, about 8
+minutes a seed in CI) in place of cal_tran's 6 at tt, so 12 more runs, about 95 core-minutes,
+about 14 minutes on 8 cores: 56 + 14 = 70 minutes, inside the 75 asked.
 
 ## 3. Set-up
 

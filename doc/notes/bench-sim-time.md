@@ -109,3 +109,4 @@ runs on the eight cores, against 1.6-2.3 in that CI run.
 
 **CI.** The clean-clone CI of 343d198: 58 minutes, offset_raw 49 core-minutes of the spec's 350
 (README section 2).
+The clean-clone CI of c7f6789 (the servo's dither added): 56 minutes, 324 core-minutes of benches.

@@ -222,3 +222,8 @@ differ, by 0.53 mV: their wakes ended in different states (W1 0.94 mV and W2 1.7
 420 ns), so the calibration's own end at ff depends on reltol as well; that part stays in
 `signoff/pending` as reltol-band. At the kit's reltol the dither moved the reading 0.13 mV
 from the alternating servo's, on the same wells.
+
+Whole decks with the dither, one `signoff sim` run each (build/lead/q_*): drift at ff 0.525 mV
+(before 0.341, after 0.866; with 10 ps breakpoints and no dither 0.497, with 20 ps 0.051);
+pins_static at tt 0.092 mV, where both CI runs without it read 0.287 (the band, at tt too);
+wake at tt, residual 0.048 mV (0.134 without).
