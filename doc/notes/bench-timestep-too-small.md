@@ -218,7 +218,7 @@ average. The same 700 ns drift deck at ff (build/lead/ds), offset before:
 | breakpoints every 20 ps | 1e-4 (the kit's) | -0.0517 | -0.1803 |
 
 With the dither the step no longer moves the reading at either reltol. The two reltols still
-differ, by 0.53 mV: their wakes ended in different states (W1 0.94 mV and W2 1.73 mV apart at
+differ, by 0.53 mV: their wakes ended in different states (W1 0.94 mV and W2 1.72 mV apart at
 420 ns), so the calibration's own end at ff depends on reltol as well; that part stays in
 `signoff/pending` as reltol-band. At the kit's reltol the dither moved the reading 0.13 mV
 from the alternating servo's, on the same wells.
