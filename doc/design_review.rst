@@ -10,7 +10,7 @@ papcal: design review findings
 
 R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
 third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
-specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review.
+specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review; C7 from reading the datasheet.
 Figures marked CI come from the clean-clone CI run of c7f6789 named in the README's results;
 ``sim`` marks a single ``signoff sim`` run of this round, named by its folder under build/.
 
@@ -135,7 +135,7 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - a wake latch in papcal_wellhold (set by PD_A, cleared by PRESET) holds the clamp's sink, VLO's and the wells' ties until PRESET; the ladder's top switch waits for VBN; PRESET after a 32-cycle bias-settle count in the sequencer; guards' tails unswitched with 54 fF on t, their output stage cut at its source when off (doc/notes/wake-followers-and-preset-16ns.md, guard-tail-node.md)
      - wake: lowest and highest of 27 nodes (followers, wells, guards' and pump's inner nodes) over a wake and a refresh (rows wake_node_low, wake_node_high, every corner); blk_hold prints the same at block level; tests/seq: PRESET exactly 32 cycles after PD_A falls (row seq_bench)
      - lowest -0.066 / -0.066 / -0.061 V, highest 0.102 / 0.120 / 0.086 V over VDD at tt / ss / ff (the pump's switched nodes, R17); peak supply current 4.1 mA at tt (build/lead/k_wake_tt, sim; 5.5 mA at review), CI
-     - low met; high misses at tt and ss; three attempts on the pump's switched nodes, best 0.107 V at ss, not adopted (doc/notes/pump-switched-node-overshoot.md); pending
+     - low met; high misses at tt and ss on the 27 nodes, at every corner on ta, tb (C7); three attempts on the pump's switched nodes, best 0.107 V at ss, not adopted (doc/notes/pump-switched-node-overshoot.md); pending
    * - R16
      - the floor is a sampled comparison with an unbudgeted offset
      - serious
@@ -220,3 +220,10 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - blk_leak (row hold_leak)
      - superseded by R18
      - see R18
+   * - C7
+     - datasheet overclaimed: IBIAS left on in power-down; ta, tb, pndb outside the 27 nodes; the delay bench's conditions
+     - moderate
+     - words in the pin table and sections 4, 6 and 10
+     - none (words)
+     - 
+     - high node missed at every corner; pending

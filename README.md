@@ -41,7 +41,7 @@ listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay, CLK pin to DOUT, 10 mV, extracted core (ps) | <= 800 | 348.5 | 465.4 | 306.7 | met |
+| delay, CLK pin to DOUT, 10 mV, extracted core (ps) (ideal 30 ps CLK edge at the pin; DOUT loaded by 10 fF, without the sequencer's input; input changing 1 ns before the edge) | <= 800 | 348.5 | 465.4 | 306.7 | met |
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.24 (model bench) | 5.25; 1.82 | 5.19; 2.47 | met |
 | calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.235 | 0.183 (note a) | 0.297 | met |
@@ -51,8 +51,8 @@ listed in `signoff/pending`.
 | offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.010 | 0.159 | 0.152 | met |
 | READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.306 | 402.5; 0.107 | 402.5; 0.106 | met |
 | CAL_ERR after either wake | 0 | 0 | 0 | 0 | met |
-| lowest node over a wake and a refresh, 27 nodes (V) | >= -0.1 | -0.065 | -0.066 | -0.061 | met |
-| highest node less VDD, the same (V) | <= 0.1 | 0.103 | 0.121 | 0.086 | tt, ss miss (pump nodes, R17) |
+| lowest node over a wake and a refresh, 27 nodes (V) (note b) | >= -0.1 | -0.065 | -0.066 | -0.061 | met on the 27 nodes |
+| highest node less VDD, the same (V) (note b) | <= 0.1 | 0.103 | 0.121 | 0.086 | misses at every corner (pump nodes, R17) |
 | wells at the end of PRESET vs VREST (mV) | <= 5 | 53.2 | 91.5 | 20.8 | misses |
 | wells' common mode at READY vs VREST (mV) | <= 20 | 0.73 | 4.63 | 1.08 | met |
 | largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.74; 7 | | | met |
@@ -68,7 +68,7 @@ listed in `signoff/pending`.
 | VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
 | VDD - V(IBIAS), 10 uA in (V) | >= 0.35 | 0.781 | 0.603 | 0.960 | met |
 | active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.304 | | | met |
-| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.215 / 0.147 | | | met |
+| power-down current, 85 C, IBIAS off, CLK stopped / running (uA) | <= 1 | 0.215 / 0.147 | | | met |
 | input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.511 | 0.473 | 0.559 | met |
 | input capacitance (fF) | <= 80 | 50.0 | 50.7 | 50.1 | met |
 | memory: threshold after a 1 against after a 0 (mV) | +-0.2 | -0.050 | -0.051 | -0.000 | met |
@@ -81,6 +81,10 @@ block benches); the figure is the sigma of all 30 from `signoff sim` of the mode
 on commit 41f4f9d (build/lead/model_ss30, 2026-12-25), whose seed 3 stopped in the hold bench
 and ran again in a single run of scripts/model.tcl with the hold bench's rshunt
 (doc/notes/model-ss-seeds-stopped.md).
+
+Note b: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
+which go further past the rails for under a nanosecond when CAL rises; the highest-node row is
+missed at every corner.
 
 The drawn core alone (`signoff run signoff/papcal_core.toml`, same CI run): SIGNOFF PASS: DRC clean, LVS matched, the row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
 

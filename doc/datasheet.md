@@ -19,7 +19,7 @@ Features (figures from the clean-clone CI run of 2de7243, section 4):
   a corner);
 - correction range 28.7 mV at ss, 38.4 mV at ff (at least 15 mV);
 - PD low to READY 402.5 ns at every corner (at most 500 ns);
-- 0.30 mW active at 500 MHz, 0.21 uA in power-down (analog blocks, 85 C);
+- 0.30 mW active at 500 MHz, 0.21 uA in power-down (analog blocks, 85 C, IBIAS off);
 - one supply, 1.08-1.32 V, -20 to 85 C.
 
 The block diagram below shows the blocks and their signals.
@@ -44,7 +44,7 @@ The table below lists the macro's pins (cells/papcal.sp, subcircuit papcal).
 | VDD, VSS | supply | 1.08-1.32 V, one supply for analog and logic |
 | INP, INN | in | data from the lane's CTLE, 1 Gb/s (the slicer samples every other bit at its centre), common mode 0.75 V, at least +-10 mV; input capacitance 50 fF |
 | CLK | in | 500 MHz, 50 % duty, rail to rail; may stop at any time |
-| IBIAS | in | 10 uA into the pin from the lane's bias; the pin sits at least 0.35 V under VDD |
+| IBIAS | in | 10 uA into the pin from the lane's bias, turned off by the lane while PD is high (in power-down the pin is tied to VSS, so a source left on flows there); the pin sits at least 0.35 V under VDD |
 | PD | in | asynchronous, high = power-down; its release is synchronised |
 | RST_N | in | asynchronous reset of the sequencer, active low |
 | CAL_REQ | in | refresh request from the lane's idle slot, at most 100 us apart; ignored while READY is low |
@@ -76,7 +76,7 @@ RTL, its gates and its routed netlist. A figure that misses stands in section 10
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay, CLK pin to DOUT, 10 mV, extracted core (ps) | <= 800 | 348.5 | 465.4 | 306.7 | met |
+| delay, CLK pin to DOUT, 10 mV, extracted core (ps) (ideal 30 ps CLK edge at the pin; DOUT loaded by 10 fF, without the sequencer's input; input changing 1 ns before the edge) | <= 800 | 348.5 | 465.4 | 306.7 | met |
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.24 (model bench) | 5.25; 1.82 | 5.19; 2.47 | met |
 | calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.235 | 0.183 (note a) | 0.297 | met |
@@ -86,8 +86,8 @@ RTL, its gates and its routed netlist. A figure that misses stands in section 10
 | offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.010 | 0.159 | 0.152 | met |
 | READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.306 | 402.5; 0.107 | 402.5; 0.106 | met |
 | CAL_ERR after either wake | 0 | 0 | 0 | 0 | met |
-| lowest node over a wake and a refresh, 27 nodes (V) | >= -0.1 | -0.065 | -0.066 | -0.061 | met |
-| highest node less VDD, the same (V) | <= 0.1 | 0.103 | 0.121 | 0.086 | tt, ss miss (pump nodes, R17) |
+| lowest node over a wake and a refresh, 27 nodes (V) (note b) | >= -0.1 | -0.065 | -0.066 | -0.061 | met on the 27 nodes |
+| highest node less VDD, the same (V) (note b) | <= 0.1 | 0.103 | 0.121 | 0.086 | misses at every corner (pump nodes, R17) |
 | wells at the end of PRESET vs VREST (mV) | <= 5 | 53.2 | 91.5 | 20.8 | misses |
 | wells' common mode at READY vs VREST (mV) | <= 20 | 0.73 | 4.63 | 1.08 | met |
 | largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.74; 7 | | | met |
@@ -103,7 +103,7 @@ RTL, its gates and its routed netlist. A figure that misses stands in section 10
 | VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
 | VDD - V(IBIAS), 10 uA in (V) | >= 0.35 | 0.781 | 0.603 | 0.960 | met |
 | active power, 500 MHz, sequencer on the kit's cells (mW) | <= 0.8 | 0.304 | | | met |
-| power-down current, 85 C, CLK stopped / running (uA) | <= 1 | 0.215 / 0.147 | | | met |
+| power-down current, 85 C, IBIAS off, CLK stopped / running (uA) | <= 1 | 0.215 / 0.147 | | | met |
 | input noise from .noise (mV rms) | <= 0.6 (stretch) | 0.511 | 0.473 | 0.559 | met |
 | input capacitance (fF) | <= 80 | 50.0 | 50.7 | 50.1 | met |
 | memory: threshold after a 1 against after a 0 (mV) | +-0.2 | -0.050 | -0.051 | -0.000 | met |
@@ -116,6 +116,10 @@ block benches); the figure is the sigma of all 30 from `signoff sim` of the mode
 on commit 41f4f9d (build/lead/model_ss30, 2026-12-25), whose seed 3 stopped in the hold bench
 and ran again in a single run of scripts/model.tcl with the hold bench's rshunt
 (doc/notes/model-ss-seeds-stopped.md).
+
+Note b: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
+which go further past the rails for under a nanosecond when CAL rises; the highest-node row is
+missed at every corner.
 
 The plot below gives the delay and the calibrated offset over the corners, from the same run.
 
@@ -154,10 +158,11 @@ The table below gives the supply current in each mode at tt, from the clean-clon
 | mode | condition | figure | limit |
 |---|---|---|---|
 | active, READY | 500 MHz, PRBS7 on the pins, sequencer on the kit's transistor cells | 0.304 mW | 0.8 mW |
-| power-down, CLK stopped | analog blocks, 85 C | 0.215 uA | 1 uA |
-| power-down, CLK running | analog blocks, 85 C | 0.147 uA | 1 uA |
+| power-down, CLK stopped | analog blocks, 85 C, IBIAS off | 0.215 uA | 1 uA |
+| power-down, CLK running | analog blocks, 85 C, IBIAS off | 0.147 uA | 1 uA |
 
-In power-down every bias is off and the wells are tied to VDD; CAL_ERR is held.
+In power-down every bias is off, with the lane's IBIAS source off, as the pin table asks; the
+wells are tied to VDD; CAL_ERR is held.
 
 ## 7. Sequencer
 
@@ -285,7 +290,7 @@ items with their full reasons and figures.
 | model against the whole circuit (model_error) | 0.611 mV at ff, seed 3 | 0.6 mV | the transient has no noise while the model's latch has 0.56 mV rms at ff, and the wake's end state at ff moves about 0.5 mV with reltol (reltol-band) |
 | whole analog slicer at ss, seed 5 (model_error, cal_tran, cal_err_agree) | no value | | no operating point with the kit's mismatch at that seed; cause not found (seed 6 ran with rshunt in the wake, single run) |
 | wells at the end of PRESET (preset_w1, preset_w2) | 53 / 91 / 21 mV at tt / ss / ff | 5 mV | 16 ns of PRESET into 4.8 pF through 2.4 kohm of join switches; six attempts recorded |
-| highest node over a wake (wake_node_high) | 0.10 / 0.12 V over VDD at tt / ss | 0.1 V | the pump's switched nodes (R17); three attempts recorded; the pump rebuild |
+| highest node over a wake (wake_node_high) | 0.10 / 0.12 V over VDD at tt / ss on the 27 nodes | 0.1 V | the pump's switched nodes (R17); three attempts recorded; the pump rebuild. The 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb), which go further past the rails for under a nanosecond when CAL rises; the highest-node row is missed at every corner. |
 | hold leakage (hold_leak) | 734 pA at ff | 200 pA | the loads' forward-biased source junctions at VDD - 0.425 V, the pump's up source and the join switch at VDD (R18) |
 | completion | 0.05-0.08 mV | 0.02 mV | leakage on pump nodes that float in CAL (R17); the pump rebuild |
 | VLO under the pump's packets (vlo_pump, vlo_pump_peak) | 0.370 V under VDD at ff | 0.375-0.425 V | 35 uA packets that the built pump never sends (R16); the pump rebuild |
