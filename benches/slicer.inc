@@ -8,7 +8,9 @@
 .option reltol=1e-3
 .include cells/papcal.sp
 .include benches/cosim/papcal_seq.inc
-VDD VDD 0 {vdd}
+* Power-up: VDD rises from 0 V in 1 ns, so the operating point is at 0 V. With VDD on there,
+* Newton found none for some seeds at ss (PSP has no limiting; doc/notes/bench-operating-point.md).
+VDD VDD 0 pwl(0 0 1n {vdd})
 VSS VSS 0 0
 VPD PD 0 pwl(0 {vdd} 10n {vdd} 10.03n 0)
 VRST RST_N 0 pwl(0 0 5n 0 5.03n {vdd})

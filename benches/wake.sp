@@ -27,7 +27,9 @@ Xdith STEP DITH dither
 alter @pair_m1[delvto] = 15m
 tran 2n 970n 0 20p
 let vh = v(VHALF)[0]
-let vddv = v(VDD)[0]
+* VDD after its 1 ns power-up (benches/slicer.inc); pu masks the power-up out of R15's range
+let vddv = vecmax(v(VDD))
+let pu = time ge 2n
 meas tran tr1 when v(ready)=$&vh rise=1
 meas tran tr2 when v(ready)=$&vh rise=2
 meas tran tpf when v(preset)=$&vh fall=1
@@ -63,21 +65,21 @@ echo "preset_w2_mv = $&preset_w2_mv"
 echo "dw_pp_mv = $&dw_pp_mv"
 echo "cm_mv = $&cm_mv"
 echo "cal_err = $&cal_err"
-* R15: lowest and highest of each node over the whole run, and the peak supply current
+* R15: lowest and highest of each node from 2 ns to the end, and the peak supply current
 set np = ( vlor vlo w1 w2 vbn xhold.s xhold.wp xhold.m1 xhold.m2 xhold.g1 xhold.g2 xhold.xgu1.t xhold.xgu2.t xhold.xgu1.o1 xhold.xgu2.o1 xpump.xgu1.t xpump.xgu2.t xpump.xgu1.o1 xpump.xgu2.o1 xpump.su1 xpump.su2 xpump.sd1 xpump.sd2 xpump.vbu xpump.vbd xpump.g1 xpump.g2 )
 set nl = ( vlor vlo w1 w2 vbn s wp m1 m2 hg1 hg2 hgu1_t hgu2_t hgu1_o1 hgu2_o1 pgu1_t pgu2_t pgu1_o1 pgu2_o1 su1 su2 sd1 sd2 vbu vbd pg1 pg2 )
 let node_min_v = vddv
 let node_max_v = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
-  let lo = vecmin(v(xana.$np[$k]))
-  let hi = vecmax(v(xana.$np[$k]))
+  let lo = vecmin(v(xana.$np[$k])*pu + vddv*(1 - pu))
+  let hi = vecmax(v(xana.$np[$k])*pu)
   echo "min_$nl[$k] = $&lo"
   echo "max_$nl[$k] = $&hi"
   let node_min_v = node_min_v*(node_min_v le lo) + lo*(lo lt node_min_v)
   let node_max_v = node_max_v*(node_max_v ge hi) + hi*(hi gt node_max_v)
 end
 let node_over_vdd_v = node_max_v - vddv
-let i_peak_ma = -vecmin(i(VDD))*1e3
+let i_peak_ma = -vecmin(i(VDD)*pu)*1e3
 echo "node_min_v = $&node_min_v"
 echo "node_over_vdd_v = $&node_over_vdd_v"
 echo "i_peak_ma = $&i_peak_ma"

@@ -10,7 +10,7 @@ papcal: design review findings
 
 R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
 third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
-specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review; C7 from reading the datasheet.
+specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review; C7 from reading the datasheet; C8 from the CI of 6b22cce.
 Figures marked CI come from the clean-clone CI run of c7f6789 named in the README's results;
 ``sim`` marks a single ``signoff sim`` run of this round, named by its folder under build/.
 
@@ -227,3 +227,10 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - none (words)
      - 
      - high node missed at every corner; pending
+   * - C8
+     - the agreement's decks found no operating point at ss (seeds 3, 5, 6): Newton with the bias on, PSP without limiting
+     - serious
+     - power-up from 0 V: benches/model/raw.sp without an operating point, VDD ramped in benches/slicer.inc; the wake's rshunt removed (doc/notes/bench-operating-point.md)
+     - agree at tt, ss, ff (rows model_error, cal_tran, cal_err_agree)
+     - 18 of 18 seeds with a value; model against circuit at most 0.379 / 0.363 / 0.511 mV at tt / ss / ff (build/lead/agree_*, sim)
+     - met

@@ -5,6 +5,10 @@
 * is the same only in a deck that expands the same devices first: papcal_analog comes first
 * here, as in benches/slicer.inc (benches/model/wake.sp), and nothing before it draws.
 * Sequencer outputs as after READY (PD_A, PRESET, CAL low; CLKEN high); wells forced to W1V, W2V.
+* No operating point (uic): every node starts at 0 V, VDD rises in 1 ns with PD_A high, then
+* PRESET and CAL clear the two wake latches as in a wake. Newton found no operating point with
+* the bias on (PSP has no limiting), and ngspice's fallback stopped at ss seeds 3 and 5
+* (doc/notes/bench-operating-point.md).
 * Servo as benches/offset_raw.sp: 4, 1, 0.3, 0.1 mV for 12, 8, 8, 84 cycles; stop at 228 ns.
 * Step cap 20 ps, as the whole-circuit decks (benches/slicer.inc).
 .param w1v={vdd-0.2} w2v={vdd-0.2}
@@ -12,18 +16,18 @@
 .param t1={n4*tclk+0.25n} t03={(n4+n1)*tclk+0.25n} tf={(n4+n1+n03)*tclk+0.25n}
 .include cells/papcal.sp
 .include benches/servo.inc
-VDD VDD 0 {vdd}
+VDD VDD 0 pwl(0 0 1n {vdd})
 VSS VSS 0 0
-IB VDD IBIAS 10u
+IB VDD IBIAS pwl(0 0 2n 0 2.03n 10u)
 EP INPS 0 vol = 'vcm + v(VOS)/2'
 EN INNS 0 vol = 'vcm - v(VOS)/2'
 RSP INPS INP 200
 RSN INNS INN 200
 Xana VDD VSS INP INN CLK IBIAS DOUT DOUTB PD_A CLKEN PRESET CAL GEAR papcal_analog
-VPDA PD_A 0 0
-VCLKEN CLKEN 0 {vdd}
-VPRE PRESET 0 0
-VCAL CAL 0 0
+VPDA PD_A 0 pwl(0 0 1n {vdd} 2n {vdd} 2.03n 0)
+VCLKEN CLKEN 0 pwl(0 0 1n {vdd})
+VPRE PRESET 0 pwl(0 0 2.2n 0 2.23n {vdd} 2.4n {vdd} 2.43n 0)
+VCAL CAL 0 pwl(0 0 2.2n 0 2.23n {vdd} 2.4n {vdd} 2.43n 0)
 VGEAR GEAR 0 0
 VW1 xana.w1 0 {w1v}
 VW2 xana.w2 0 {w2v}
@@ -35,7 +39,7 @@ CLP DOUT 0 10f
 CLN DOUTB 0 10f
 .save v(VOS) v(DOUT)
 .control
-tran 2n 228n 0 20p
+tran 2n 228n 0 20p uic
 linearize V(VOS)
 let vos = v(vos)
 let rail = 0*vos + 48m

@@ -5,9 +5,6 @@
 * rises 402.5 ns later; the run ends at 422 ns, the wells holding (the agreement's offset: the
 * whole analog slicer's servo on these wells, benches/model/raw.sp).
 .include benches/slicer.inc
-* rshunt: 1e14 ohm from every node to ground (13 fA at 1.32 V); without it ss seed 6 found no
-* operating point (node ibias). Not yet in the other whole-circuit decks.
-.option rshunt=1e14
 .param tclk=2n
 VCLK CLK 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n {tclk})
 VREQ CAL_REQ 0 0

@@ -1,3 +1,6 @@
+<!-- ---------------------------------------------------------------------------------------------
+README.md: papcal, half-rate slicer with offset calibration
+---------------------------------------------------------------------------------------------- -->
 # papcal: half-rate data slicer with offset calibration
 
 papcal is one of the two half-rate data slicers of a 1 Gb/s SerDes receive lane: a hard macro on
@@ -45,8 +48,8 @@ listed in `signoff/pending`.
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.24 (model bench) | 5.25; 1.82 | 5.19; 2.47 | met |
 | calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.235 | 0.183 (note a) | 0.297 | met |
-| model against the whole circuit, 6 seeds, worst (mV) | <= 0.6 | 0.367 | 0.191 (4 seeds) | 0.611 | ff misses; ss: 2 seeds no figure |
-| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) | +-1 | 0.040 to 0.321 | 0.040 to 0.196 (4 seeds) | 0.138 to 0.424 | met where measured |
+| model against the whole circuit, 6 seeds, worst (mV) (note c) | <= 0.6 | 0.379 | 0.363 | 0.511 | met |
+| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) (note c) | +-1 | -0.139 to 0.244 | 0.029 to 0.272 | -0.056 to 0.428 | met |
 | wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
 | offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.010 | 0.159 | 0.152 | met |
 | READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.306 | 402.5; 0.107 | 402.5; 0.106 | met |
@@ -85,6 +88,13 @@ and ran again in a single run of scripts/model.tcl with the hold bench's rshunt
 Note b: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
 which go further past the rails for under a nanosecond when CAL rises; the highest-node row is
 missed at every corner.
+
+Note c: single `signoff sim signoff/papcal.toml agree` runs at tt, ss and ff on the working tree
+of commit 6b22cce with the power-up start of doc/notes/bench-operating-point.md (build/lead/agree_tt,
+agree_ss, agree_ff, 2026-12-26); every seed gave a value, CAL_ERR 0 in all 18. The same change starts
+every whole-circuit deck from 0 V (benches/slicer.inc); the other whole-circuit rows are from the
+CI of 2de7243, before it. The wake at tt after it (build/lead/wake_tt): READY 402.5 ns, offset
+left 0.256 mV, PRESET 57.2 mV, highest node 0.103 V over VDD.
 
 The drawn core alone (`signoff run signoff/papcal_core.toml`, same CI run): SIGNOFF PASS: DRC clean, LVS matched, the row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
 

@@ -80,8 +80,8 @@ RTL, its gates and its routed netlist. A figure that misses stands in section 10
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
 | uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.24 (model bench) | 5.25; 1.82 | 5.19; 2.47 | met |
 | calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.235 | 0.183 (note a) | 0.297 | met |
-| model against the whole circuit, 6 seeds, worst (mV) | <= 0.6 | 0.367 | 0.191 (4 seeds) | 0.611 | ff misses; ss: 2 seeds no figure |
-| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) | +-1 | 0.040 to 0.321 | 0.040 to 0.196 (4 seeds) | 0.138 to 0.424 | met where measured |
+| model against the whole circuit, 6 seeds, worst (mV) (note c) | <= 0.6 | 0.379 | 0.363 | 0.511 | met |
+| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) (note c) | +-1 | -0.139 to 0.244 | 0.029 to 0.272 | -0.056 to 0.428 | met |
 | wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
 | offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.010 | 0.159 | 0.152 | met |
 | READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.306 | 402.5; 0.107 | 402.5; 0.106 | met |
@@ -120,6 +120,13 @@ and ran again in a single run of scripts/model.tcl with the hold bench's rshunt
 Note b: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
 which go further past the rails for under a nanosecond when CAL rises; the highest-node row is
 missed at every corner.
+
+Note c: single `signoff sim signoff/papcal.toml agree` runs at tt, ss and ff on the working tree
+of commit 6b22cce with the power-up start of doc/notes/bench-operating-point.md (build/lead/agree_tt,
+agree_ss, agree_ff, 2026-12-26); every seed gave a value, CAL_ERR 0 in all 18. The same change starts
+every whole-circuit deck from 0 V (benches/slicer.inc); the other whole-circuit rows are from the
+CI of 2de7243, before it. The wake at tt after it (build/lead/wake_tt): READY 402.5 ns, offset
+left 0.256 mV, PRESET 57.2 mV, highest node 0.103 V over VDD.
 
 The plot below gives the delay and the calibrated offset over the corners, from the same run.
 
@@ -235,7 +242,7 @@ The table below gives the model against the transistors.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | calibrated offset sigma, model, 30 seeds (mV) | 0.235 | 0.183 (note a) | 0.297 | 2 (1 stretch) |
-| model against the whole circuit, same die, worst of 6 seeds (mV) | 0.367 | 0.191 (4 seeds) | 0.611 | 0.6 |
+| model against the whole circuit, same die, worst of 6 seeds (mV) (section 4, note c) | 0.379 | 0.363 | 0.511 | 0.6 |
 | drift over 100 us, clock stopped, 4 mV inside the range (mV) | | | 0.369 (transistors: 0.534 at 34 mV) | 1 |
 
 The agreement bench reads the raw offset and the calibrated offset on the whole analog slicer's
@@ -287,8 +294,6 @@ items with their full reasons and figures.
 
 | item | figure | limit | reason |
 |---|---|---|---|
-| model against the whole circuit (model_error) | 0.611 mV at ff, seed 3 | 0.6 mV | the transient has no noise while the model's latch has 0.56 mV rms at ff, and the wake's end state at ff moves about 0.5 mV with reltol (reltol-band) |
-| whole analog slicer at ss, seed 5 (model_error, cal_tran, cal_err_agree) | no value | | no operating point with the kit's mismatch at that seed; cause not found (seed 6 ran with rshunt in the wake, single run) |
 | wells at the end of PRESET (preset_w1, preset_w2) | 53 / 91 / 21 mV at tt / ss / ff | 5 mV | 16 ns of PRESET into 4.8 pF through 2.4 kohm of join switches; six attempts recorded |
 | highest node over a wake (wake_node_high) | 0.10 / 0.12 V over VDD at tt / ss on the 27 nodes | 0.1 V | the pump's switched nodes (R17); three attempts recorded; the pump rebuild. The 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb), which go further past the rails for under a nanosecond when CAL rises; the highest-node row is missed at every corner. |
 | hold leakage (hold_leak) | 734 pA at ff | 200 pA | the loads' forward-biased source junctions at VDD - 0.425 V, the pump's up source and the join switch at VDD (R18) |
