@@ -8,7 +8,7 @@ COSIM  := build/seq/papcal_seq_cosim.vvp
 
 include syn/seq.mk
 
-.PHONY: sim wake test cosim tcl-test signoff layout model offset-hist model-params plots
+.PHONY: sim wake test cosim tcl-test signoff layout model offset-hist pump-params model-params plots
 
 # The whole-circuit benches simulate the synthesised sequencer in ngspice's d_cosim (Icarus).
 $(COSIM): $(SEQ_GL) benches/cosim/papcal_seq_cosim.v
@@ -30,13 +30,12 @@ tcl-test:
 	tclsh tests/all.tcl
 
 # everything CI runs: the Tcl measurement scripts' tests, the sequencer's bench, the model's
-# bench and offset record, and sign-off
+# bench and offset record with the pump's corners beside them, and sign-off
 # (SIGNOFF OPEN is the verdict while rows stay in signoff/pending; SIGNOFF FAIL fails the target)
 test: $(COSIM) layout
 	tclsh tests/all.tcl
 	bash tests/seq/run.sh
-	$(MAKE) model
-	$(MAKE) offset-hist
+	$(MAKE) -j3 -O model offset-hist pump-params
 	signoff run signoff/papcal_core.toml
 	signoff run signoff/papcal.toml
 	@echo "== signoff/pending (not met yet, or not built yet)"
@@ -108,6 +107,19 @@ offset-hist: $(MB)/tb_offset_hist.vvp $(MB)/tb_record.vvp
 	done
 	gnuplot -e "stop='$(MB)/record_ff_stop.dat'; run='$(MB)/record_ff_run.dat'; out='doc/record_ff.png'" model/record.gp
 
+# The pump bench at each corner, no mismatch, the three at once: build/model/pump_CORNER.txt,
+# which the model and agree benches read (the spec's "pump step from block benches at each corner").
+pump-params:
+	@mkdir -p $(MB); for c in tt ss ff; do \
+	  rm -rf $(MB)/pump_run_$$c $(MB)/pump_$$c.txt; \
+	  signoff sim signoff/papcal.toml pump --corner $$c --samples 0 -j 1 --out $(MB)/pump_run_$$c \
+	    > $(MB)/pump_run_$$c.log 2>&1 & \
+	done; wait; for c in tt ss ff; do \
+	  f=$$(find $(MB)/pump_run_$$c -name pump.txt | head -1); \
+	  [ -n "$$f" ] || { tail -5 $(MB)/pump_run_$$c.log; echo "pump-params: no pump.txt at $$c"; exit 1; }; \
+	  cp $$f $(MB)/pump_$$c.txt; echo "pump-params: $(MB)/pump_$$c.txt"; \
+	done
+
 # model/params/CORNER.txt from the model bench's block benches at each corner, no mismatch
 # (the model bench's params.txt), with sigma_raw_mv for offset-hist: the transistors' 30 seeds,
 # from the run named in SIGMA_RUN. Generated files, committed.
@@ -115,7 +127,7 @@ SIGMA_tt  ?=
 SIGMA_ss  ?=
 SIGMA_ff  ?=
 SIGMA_RUN ?=
-model-params:
+model-params: pump-params
 	@mkdir -p $(MB); for cs in tt:$(SIGMA_tt) ss:$(SIGMA_ss) ff:$(SIGMA_ff); do \
 	  c=$${cs%%:*}; s=$${cs#*:}; \
 	  [ -n "$$s" ] && [ -n "$(SIGMA_RUN)" ] || { echo "model-params: set SIGMA_$$c and SIGMA_RUN"; exit 1; }; \

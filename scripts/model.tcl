@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------------------------
 # model.tcl: model parameters from block benches, then the model
 # ----------------------------------------------------------------------------------------------
-# Usage: tclsh scripts/model.tcl model | agree | drift   (signoff's command; SIGNOFF_DIR, _NETLIST,
-#        _HEADER, _VDD, _CORNER, _SEED)
+# Usage: tclsh scripts/model.tcl model | agree | drift | pump   (signoff's command; SIGNOFF_DIR,
+#        _NETLIST, _HEADER, _VDD, _CORNER, _SEED)
+# model and agree take the pump's parameters from build/model/pump_CORNER.txt (make pump-params:
+# the pump bench at the corner, no mismatch); drift runs the pump bench itself.
 # Library: the procs below; errors carry -errorcode {MODEL <what>}.
 source [file join [file dirname [info script]] pair_offset.tcl]
 source [file join [file dirname [info script]] servo.tcl]
@@ -16,6 +18,11 @@ namespace eval ::model {
     variable segstart {10 24 48 62}
     # the agreement's wake: the wells are read at tread, READY and CAL_ERR at the run's end
     variable tread 420e-9
+    # offset_raw.sp's servo window: least cycles before the average, cycles averaged
+    variable raw_window {16 32}
+    # the pump bench's parameters, in this order in pump.txt
+    variable pump_keys {c_dn1_l c_up2_s c_up1_s c_dn2_l c_dn1_s c_up2_l c_up1_l c_dn2_s
+        f_dn1_l f_up2_s f_up1_s f_dn2_l f_dn1_s f_up2_l f_up1_l f_dn2_s vlo tau_preset_ns}
 }
 
 proc ::model::Fail {what msg} {
@@ -232,7 +239,8 @@ proc ::model::raw_offset {dir name {wells {}}} {
     }
     set run [deck benches/offset_raw.sp $dir $name $subst]
     spice $run
-    return [::servo::measure [file join $run servo_offset_mv.dat]]
+    variable raw_window
+    return [::servo::measure [file join $run servo_offset_mv.dat] {*}$raw_window]
 }
 
 # The same die as the agreement's wake: the whole analog slicer first in its deck (the kit draws
@@ -248,10 +256,8 @@ proc ::model::raw_whole {dir name {wells {}}} {
     return [::servo::measure [file join $run servo_offset_mv.dat]]
 }
 
-proc ::model::params {dir os_raw} {
-    variable pump_t0
-    variable tclk
-    variable seg
+# PUMP: the pump bench's parameters (pump_params or read_pump).
+proc ::model::params {dir os_raw pump} {
     set p [dict create]
     dict set p os_raw_mv [expr {$os_raw*1e3}]
     # sensitivity
@@ -294,7 +300,19 @@ proc ::model::params {dir os_raw} {
         dict set p leak_w2_pa_$k [expr {$i*1e12}]
         incr k
     }
-    # pump
+    dict for {k v} $pump { dict set p $k $v }
+    # noise
+    set f [open [file join $dir noise run.log]]; set log [read $f]; close $f
+    dict set p noise_mv [figure [figures $log] vn_mv noise]
+    return $p
+}
+
+# Steps, VLO and PRESET's time constant from the pump bench's record in DIR/pump.
+proc ::model::pump_params {dir} {
+    variable pump_t0
+    variable tclk
+    variable seg
+    set p [dict create]
     set run [file join $dir pump]
     set r [table [file join $run pump.dat] {time v(w1) v(w2) v(vrest) v(vlo)}]
     set t [dict get $r time]
@@ -320,9 +338,30 @@ proc ::model::params {dir os_raw} {
     # PRESET (2-18 ns): W1's distance from VREST, from 3 ns
     set d [lmap a [dict get $r v(w1)] b [dict get $r v(vrest)] { expr {$a - $b} }]
     dict set p tau_preset_ns [tau $t $d 3e-9 18e-9]
-    # noise
-    set f [open [file join $dir noise run.log]]; set log [read $f]; close $f
-    dict set p noise_mv [figure [figures $log] vn_mv noise]
+    return $p
+}
+
+# The pump's parameters of a corner (pump_params written by mode pump): every key once, numbers.
+proc ::model::read_pump {path} {
+    variable pump_keys
+    variable numre
+    if {![file isfile $path]} { Fail pump "$path: no pump parameters (make pump-params)" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set p [dict create]
+    set lineno 0
+    foreach line $lines {
+        incr lineno
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> k v] || ![regexp $numre $v]} {
+            Fail pump "$path: line $lineno is not \"name = number\""
+        }
+        if {$k ni $pump_keys} { Fail pump "$path: line $lineno: $k is no pump parameter" }
+        if {[dict exists $p $k]} { Fail pump "$path: $k given twice" }
+        dict set p $k [expr {double($v)}]
+    }
+    foreach k $pump_keys {
+        if {![dict exists $p $k]} { Fail pump "$path: no $k" }
+    }
     return $p
 }
 
@@ -371,11 +410,27 @@ proc ::model::wake_read {dir} {
         cal_err [expr {$err > $vdd/2 ? 1 : 0}]]
 }
 
+# ---- the pump bench of a corner: DIR/pump.txt for read_pump, and its figures printed
+proc ::model::pump_run {dir} {
+    variable pump_keys
+    spice [deck benches/model/pump.sp $dir pump]
+    set pump [pump_params $dir]
+    set f [open [file join $dir pump.txt] w]
+    puts $f "# pump parameters of corner $::env(SIGNOFF_CORNER) from $dir (scripts/model.tcl pump)"
+    foreach k $pump_keys {
+        puts $f [format "%s = %.8g" $k [dict get $pump $k]]
+    }
+    close $f
+    foreach k $pump_keys {
+        puts [format "%s = %.6g" $k [dict get $pump $k]]
+    }
+}
+
 # ---- signoff's command: one corner and sample
 proc ::model::main {argv} {
     set mode [lindex $argv 0]
-    if {[llength $argv] != 1 || $mode ni {model agree drift}} {
-        puts stderr "usage: tclsh scripts/model.tcl model | agree | drift"
+    if {[llength $argv] != 1 || $mode ni {model agree drift pump}} {
+        puts stderr "usage: tclsh scripts/model.tcl model | agree | drift | pump"
         return 2
     }
     foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_VDD SIGNOFF_CORNER} {
@@ -383,6 +438,13 @@ proc ::model::main {argv} {
     }
     set dir $::env(SIGNOFF_DIR)
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
+    if {$mode eq "pump"} {
+        if {[catch {pump_run $dir} msg]} {
+            puts stderr "model.tcl: $msg"
+            return 1
+        }
+        return 0
+    }
     if {[catch {
         # agree: the raw offset of the wake's own die; model and drift: offset_raw's servo
         if {$mode eq "agree"} {
@@ -390,9 +452,15 @@ proc ::model::main {argv} {
         } else {
             set os_raw [raw_offset $dir raw]
         }
-        foreach b {sens hold pump} { spice [deck benches/model/$b.sp $dir $b] }
+        foreach b {sens hold} { spice [deck benches/model/$b.sp $dir $b] }
+        if {$mode eq "drift"} {
+            spice [deck benches/model/pump.sp $dir pump]
+            set pump [pump_params $dir]
+        } else {
+            set pump [read_pump [file join build model pump_$::env(SIGNOFF_CORNER).txt]]
+        }
         spice [deck benches/noise.sp $dir noise]
-        set p [params $dir $os_raw]
+        set p [params $dir $os_raw $pump]
         set pf [file join $dir params.txt]
         write_params $pf $p "parameters of corner $::env(SIGNOFF_CORNER), seed $seed, from the block benches of $dir (scripts/model.tcl)"
         if {$mode eq "drift"} {

@@ -2,10 +2,10 @@
 # servo.tcl: offset of a bench's servo record
 # ----------------------------------------------------------------------------------------------
 # Record: servo_<figure>.dat, wrdata of time vos rail win (wr_singlescale, wr_vecnames).
-# Offset: average of the window's last 64 cycles.
+# Offset: average of the window's last 64 cycles (-navg), after at least 24 (-coarse).
 # A record at its rail or still slewing gives no figure (design review R9).
-# Usage: tclsh scripts/servo.tcl DIR | FILE ...   (no argument: $SIGNOFF_DIR)
-# Library: ::servo::measure FILE (V); errors carry -errorcode {SERVO <what>}.
+# Usage: tclsh scripts/servo.tcl ?-coarse N? ?-navg N? DIR | FILE ...   (no argument: $SIGNOFF_DIR)
+# Library: ::servo::measure FILE ?COARSE NAVG? (V); errors carry -errorcode {SERVO <what>}.
 
 namespace eval ::servo {
     variable header {time vos rail win}
@@ -118,11 +118,12 @@ proc ::servo::reversals {values} {
 }
 
 # The averaged cycles as a list of {vos rail} pairs, after every check on the record.
-proc ::servo::check {rec} {
-    variable coarse
-    variable navg
+# COARSE, NAVG: the window's least cycles before the average, and the cycles averaged.
+proc ::servo::check {rec {coarse {}} {navg {}}} {
     variable railmargin
     variable minrev
+    if {$coarse eq ""} { set coarse $::servo::coarse }
+    if {$navg eq ""} { set navg $::servo::navg }
     set path [dict get $rec path]
     set t [dict get $rec time]
     for {set i 1} {$i < [llength $t]} {incr i} {
@@ -158,14 +159,32 @@ proc ::servo::check {rec} {
     return $vos
 }
 
-# The offset in V: the average of the window's last 64 cycles, after the checks.
-proc ::servo::offset {rec} {
-    set vos [check $rec]
+# The offset in V: the average of the window's last NAVG cycles (64), after the checks.
+proc ::servo::offset {rec {coarse {}} {navg {}}} {
+    set vos [check $rec $coarse $navg]
     return [expr {[::tcl::mathop::+ {*}$vos] / [llength $vos]}]
 }
 
-proc ::servo::measure {path} {
-    return [offset [read $path]]
+proc ::servo::measure {path {coarse {}} {navg {}}} {
+    return [offset [read $path] $coarse $navg]
+}
+
+# Leading -coarse N and -navg N of a command line: {coarse navg rest}, {} where not given.
+proc ::servo::options {argv} {
+    set opt [dict create -coarse {} -navg {}]
+    while {[llength $argv] && [string match -* [lindex $argv 0]]} {
+        set name [lindex $argv 0]
+        if {![dict exists $opt $name] || [llength $argv] < 2} {
+            return -code error -errorcode {SERVO usage} "unknown option or no value: $name"
+        }
+        set n [lindex $argv 1]
+        if {![string is digit -strict $n] || $n < 1} {
+            return -code error -errorcode {SERVO usage} "$name $n: not a count of cycles"
+        }
+        dict set opt $name [expr {int($n)}]
+        set argv [lrange $argv 2 end]
+    }
+    return [list [dict get $opt -coarse] [dict get $opt -navg] $argv]
 }
 
 # The figure's name: the file name between servo_ and .dat.
@@ -215,11 +234,17 @@ proc ::servo::dir_main {name figures argv} {
 
 # Print "<figure> = <mV>" for every good record; 0 when all are good, else 1.
 proc ::servo::main {argv} {
+    if {[catch {options $argv} parsed]} {
+        puts stderr "servo: $parsed"
+        puts stderr "usage: tclsh servo.tcl ?-coarse N? ?-navg N? DIR | FILE ..."
+        return 2
+    }
+    lassign $parsed coarse navg argv
     if {[llength $argv] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
         set argv [list $::env(SIGNOFF_DIR)]
     }
-    if {[llength $argv] == 0 || [string match -* [lindex $argv 0]]} {
-        puts stderr "usage: tclsh servo.tcl DIR | FILE ..."
+    if {[llength $argv] == 0} {
+        puts stderr "usage: tclsh servo.tcl ?-coarse N? ?-navg N? DIR | FILE ..."
         return 2
     }
     set status 0
@@ -231,7 +256,7 @@ proc ::servo::main {argv} {
         }
         foreach path $files {
             if {[catch {
-                set mv [expr {[measure $path] * 1e3}]
+                set mv [expr {[measure $path $coarse $navg] * 1e3}]
                 set name [figure $path]
             } msg]} {
                 puts stderr "servo: $msg"

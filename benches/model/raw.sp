@@ -9,7 +9,8 @@
 * PRESET and CAL clear the two wake latches as in a wake. Newton found no operating point with
 * the bias on (PSP has no limiting), and ngspice's fallback stopped at ss seeds 3 and 5
 * (doc/notes/bench-operating-point.md).
-* Servo as benches/offset_raw.sp: 4, 1, 0.3, 0.1 mV for 12, 8, 8, 84 cycles; stop at 228 ns.
+* Servo: 4, 1, 0.3, 0.1 mV for 12, 8, 8, 84 cycles; stop at 228 ns. Not offset_raw.sp's halving
+* steps: after this power-up the offset still moves for about 100 ns (up to 0.15 mV at ff).
 * Step cap 20 ps, as the whole-circuit decks (benches/slicer.inc).
 .param w1v={vdd-0.2} w2v={vdd-0.2}
 .param tclk=2n n4=12 n1=8 n03=8 nfine=84

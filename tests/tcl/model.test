@@ -144,19 +144,47 @@ test model-6.4 {record: another header fails} -body {
 } -returnCodes error -match glob -result {*header is "v-sweep vod", not "time vod"}
 
 test model-7.1 {parameters of a run folder: known answers} {
-    set p [::model::params [file join $cases model run] 2e-3]
+    set d [file join $cases model run]
+    set p [::model::params $d 2e-3 [::model::pump_params $d]]
     list [dict get $p sens_n] [format %.3f [dict get $p sens_mv_8]] [format %.3f [dict get $p c_dn1_l]] \
         [format %.3f [dict get $p f_up2_l]] [format %.4f [dict get $p vlo]] [format %.2f [dict get $p tau_preset_ns]] \
         [dict get $p leak_n] [format %.4f [dict get $p leak_v_0]] [format %.1f [dict get $p leak_w1_pa_0]] \
         [format %.1f [dict get $p leak_w2_pa_0]] [format %.1f [dict get $p leak_w2_pa_6]] \
         [dict get $p noise_mv] [dict get $p cw1_pf] [dict get $p vrest]
 } {9 18.000 3.000 0.410 0.8000 13.00 7 0.7740 500.0 -200.0 500.0 0.51 4.6 1.0}
-test model-7.2 {parameters: a run folder without the pump record fails} -body {
-    ::model::params [file join $cases model run_nopump] 2e-3
+test model-7.2 {pump parameters: a run folder without the pump record fails} -body {
+    ::model::pump_params [file join $cases model run_nopump]
 } -returnCodes error -match glob -result {*pump.dat: no such record}
 test model-7.3 {parameters: a hold log without cw2_pf fails} -body {
-    ::model::params [file join $cases model run_nocap] 2e-3
+    ::model::params [file join $cases model run_nocap] 2e-3 {}
 } -returnCodes error -result {hold printed no cw2_pf}
+
+# A corner's pump file: the run folder's pump parameters, one line each; EDIT maps its text.
+proc pumpfile {name {edit {}}} {
+    set p [::model::pump_params [file join $::cases model run]]
+    set text "# a pump file\n"
+    foreach k $::model::pump_keys { append text [format "%s = %.8g\n" $k [dict get $p $k]] }
+    return [makeFile [string map $edit $text] $name]
+}
+test model-7.4 {pump file: read back as the run folder gave it} {
+    set p [::model::read_pump [pumpfile pump_ok.txt]]
+    list [dict size $p] [format %.3f [dict get $p c_dn1_l]] [format %.2f [dict get $p tau_preset_ns]]
+} {18 3.000 13.00}
+test model-7.5 {pump file: a missing file names make pump-params} -body {
+    ::model::read_pump [file join $cases model nosuch.txt]
+} -returnCodes error -match glob -result {*no pump parameters (make pump-params)}
+test model-7.6 {pump file: a key left out fails} -body {
+    ::model::read_pump [pumpfile pump_short.txt {"vlo =" "# vlo ="}]
+} -returnCodes error -match glob -result {*: no vlo}
+test model-7.7 {pump file: an unknown key fails} -body {
+    ::model::read_pump [pumpfile pump_name.txt {"vlo =" "vlow ="}]
+} -returnCodes error -match glob -result {*vlow is no pump parameter}
+test model-7.8 {pump file: a key twice fails} -body {
+    ::model::read_pump [pumpfile pump_twice.txt {"vlo =" "c_dn1_l = 1\nvlo ="}]
+} -returnCodes error -match glob -result {*c_dn1_l given twice}
+test model-7.9 {pump file: a value that is no number fails} -body {
+    ::model::read_pump [pumpfile pump_value.txt {"vlo = " "vlo = x"}]
+} -returnCodes error -match glob -result {*is not "name = number"}
 
 test model-8.1 {usage: no mode, status 2} {
     lassign [run] rc out err

@@ -112,6 +112,23 @@ test servo-2.9 {one bad record among good ones: the good ones still printed} {
     list $rc [regexp -all -inline -line {^\w+} $out] [string match *servo_slewing.dat:* $err]
 } {1 {pos neg} 1}
 
+test servo-2.10 {-coarse and -navg: a record of 80 rows passes with 16 + 32} {
+    lassign [run -coarse 16 -navg 32 [file join $cases bad/servo_short.dat]] rc out err
+    list $rc [regexp {^short = -?[0-9]+\.[0-9]{4}$} $out] $err
+} {0 1 {}}
+test servo-2.11 {the same record without them is short} {
+    lassign [run [file join $cases bad/servo_short.dat]] rc out err
+    list $rc [string match {*fewer than 24 + 64*} $err]
+} {1 1}
+test servo-2.12 {an option without a count: usage, status 2} {
+    lassign [run -navg x [file join $cases run_ok]] rc out err
+    list $rc $out [string match {*-navg x: not a count of cycles*usage:*} $err]
+} {2 {} 1}
+test servo-2.13 {an unknown option: usage, status 2} {
+    lassign [run -fine 3 [file join $cases run_ok]] rc out err
+    list $rc $out [string match {*unknown option*-fine*} $err]
+} {2 {} 1}
+
 # --- faulty records: status 1, no figure, the reason on stderr ---
 
 foreach {n file reason} {
@@ -195,5 +212,16 @@ test servo-4.14 {errors carry the errorcode SERVO <what>} {
 test servo-4.15 {the figure is the name between servo_ and .dat} {
     list [::servo::figure /a/b/servo_offset_mv.dat] [catch {::servo::figure /a/b/offset.dat}]
 } {offset_mv 1}
+
+test servo-4.16 {16 + 32 rows pass with coarse 16 and navg 32; the average is of the last 32} {
+    set v [lrepeat 16 0.010]
+    for {set i 0} {$i < 32} {incr i} {
+        lappend v [expr {$i % 2 ? 0.0021 : 0.0020}]
+    }
+    format %.6f [expr {[::servo::offset [rec $v] 16 32] * 1e3}]
+} 2.050000
+test servo-4.17 {16 + 31 rows fail with coarse 16 and navg 32} -body {
+    ::servo::check [rec [walk 0.001 [lrepeat 46 0]]] 16 32
+} -returnCodes error -match glob -result {*window has 47 rows, fewer than 16 + 32*}
 
 cleanupTests

@@ -156,7 +156,7 @@ then the rest), not in signoff/papcal.toml's order.
 
     make sim CORNER=tt     # the whole slicer wakes past a +15 mV offset and slices 1 Gb/s PRBS7 at +-10 mV
     make test              # layout, the Tcl tests, the sequencer's bench, make model, make offset-hist,
-                           # and both sign-offs (what CI runs)
+                           # make pump-params, and both sign-offs (what CI runs)
 
 `make test` needs `signoff`, the sign-off command of this machine (`signoff help`): it judges
 every row of the specification over corners and mismatch, on the extracted core. Its last line
@@ -178,6 +178,8 @@ Other targets:
   parameter files; about 1 minute.
 - `make offset-hist`: 1000 dies a corner on the model before and after calibration, and 1 ms of
   refreshes at ff; the PNGs in doc/; about 2.5 minutes.
+- `make pump-params`: the pump bench at tt, ss and ff, no mismatch, the three at once, into
+  build/model/pump_CORNER.txt, which the model and agree benches read (about 2 minutes).
 - `make model-params SIGMA_tt=.. SIGMA_ss=.. SIGMA_ff=.. SIGMA_RUN=..`: model/params/ from the
   model bench's block benches at each corner, no mismatch (about 2.5 minutes a corner).
 - `make flow`: the sequencer through the stock OpenROAD flow (ORFS in `FLOW_HOME`, slow and fast

@@ -71,7 +71,8 @@ passives) are in doc/notes/crossings.md, outside this table.
 The table below gives every row at every corner, from the clean-clone CI run of 2de7243 on
 2026-12-25 (`signoff run signoff/papcal.toml`; README section 1 names it). Transistor rows run on
 the extracted core with the other blocks as schematics; the model's rows run the real-number
-model on parameters from block benches at the same corner and seed; the sequencer's rows run its
+model on parameters from block benches at the same corner, at the same seed but for the pump's,
+which come from the corner without mismatch; the sequencer's rows run its
 RTL, its gates and its routed netlist. A figure that misses stands in section 10.
 
 | row | limit | tt | ss | ff | status |
@@ -230,7 +231,8 @@ applies them:
 The parameters come from block benches at each corner (benches/model/, run by
 scripts/model.tcl): sensitivity, pump steps (16: gear, well, up or down, long or short), VLO,
 PRESET's time constant, leakage at 18 well voltages from VDD - 0.426 V to VDD - 1 mV, each
-well's capacitance, noise.
+well's capacitance, noise. The pump bench gives the steps, VLO and PRESET's time constant once
+a corner, without mismatch (`make pump-params`, before sign-off; doc/notes/ci-time.md).
 model/params/ holds them at tt, ss and ff with no mismatch, written by `make model-params` on
 2026-12-25 from the model bench's block benches (each file's header names its run); their
 sigma_raw_mv is the transistors' 30-seed sigma at the corner: 5.2366 mV at tt (the model bench's
@@ -248,7 +250,8 @@ The table below gives the model against the transistors.
 The agreement bench reads the raw offset and the calibrated offset on the whole analog slicer's
 own devices. The kit draws mismatch device by device in netlist order, so a seed is one die only
 within decks that expand the same devices in the same order (doc/notes/model-mismatch-order.md).
-The model's other parameters come from block benches at the same seed.
+The model's other parameters come from block benches at the same seed, the pump's from the
+corner's pump bench.
 
 The table below gives 1000 dies a corner on the model (`make offset-hist` on 2026-12-25, in the
 tree of the commit that added this datasheet), their raw offsets drawn with the transistors'
