@@ -7,6 +7,10 @@
 .include benches/slicer.inc
 .include benches/servo.inc
 .include benches/drift_clk.inc
+* Starts on VDD (an operating point at ff, no mismatch): from slicer.inc's 0 V ramp, drift_zero
+* stopped at 54.8 ns under this deck's breakpoint cap, 'timestep too small' at ibias; the 20 ps
+* tran cap of the other decks ran through, but would hold over the stop (doc/notes/ci-time.md).
+.param vdd_t0={vdd}
 .csparam voff={voff}
 VREQ CAL_REQ 0 0
 VPIN VPIN 0 0

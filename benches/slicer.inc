@@ -10,7 +10,9 @@
 .include benches/cosim/papcal_seq.inc
 * Power-up: VDD rises from 0 V in 1 ns, so the operating point is at 0 V. With VDD on there,
 * Newton found none for some seeds at ss (PSP has no limiting; doc/notes/bench-operating-point.md).
-VDD VDD 0 pwl(0 0 1n {vdd})
+* vdd_t0: VDD at 0 s; the drift decks set it to VDD (benches/drift.inc).
+.param vdd_t0=0
+VDD VDD 0 pwl(0 {vdd_t0} 1n {vdd})
 VSS VSS 0 0
 VPD PD 0 pwl(0 {vdd} 10n {vdd} 10.03n 0)
 VRST RST_N 0 pwl(0 0 5n 0 5.03n {vdd})

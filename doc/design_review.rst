@@ -10,7 +10,7 @@ papcal: design review findings
 
 R1-R9 are the first round of the plan's design review, R10-R14 its second round and R15-R21 its
 third (the plan's design review, all three tables). C1 and C2 are the project's own round on the plan and the
-specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review; C7 from reading the datasheet; C8 from the CI of 6b22cce.
+specification, by reading; C3-C6 come from the corners-and-core issue's runs and its review; C7 from reading the datasheet; C8 from the CI of 6b22cce; C9 from the CI of dda503f.
 Figures marked CI come from the clean-clone CI run of c7f6789 named in the README's results;
 ``sim`` marks a single ``signoff sim`` run of this round, named by its folder under build/.
 
@@ -234,3 +234,10 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - agree at tt, ss, ff (rows model_error, cal_tran, cal_err_agree)
      - 18 of 18 seeds with a value; model against circuit at most 0.379 / 0.363 / 0.511 mV at tt / ss / ff (build/lead/agree_*, sim)
      - met
+   * - C9
+     - CI passed its 7200 s: each of the model's 90 runs and the agreement's 18 ran the pump bench on its own seed; offset_raw's servo ran 228 ns
+     - serious
+     - the pump bench once a corner without mismatch (make pump-params), offset_raw's servo in halving steps over 100 ns, the longest single runs' rows first; the drift decks start on VDD (doc/notes/ci-time.md)
+     - .ci/run on a clean clone
+     - 105 minutes (CI of 64bf972, drift_zero stopped there); model_error 0.414 / 0.386 / 0.562 mV at tt / ss / ff
+     - met; ci-time (60 minutes) pending

@@ -28,6 +28,10 @@ Fix:
   then runs 40 cycles at 0.1 mV and averages the last 32: 100 ns. scripts/servo.tcl takes the
   window's counts as -coarse and -navg (24 and 64 by default, the whole-circuit windows').
 - make runs the model's bench, the offset record and the pump's corners at once.
+- The rows of the longest single runs (refresh, pins, drift_zero, blk_leak, calerr) lead the
+  project's rows in signoff/papcal.toml: signoff starts the runs in row order, the locked file's
+  first. In the clean-clone CI of 64bf972 refresh started last (16:52), and from then to the
+  spec's end (17:13) fewer than eight runs were going.
 
 The table below gives offset_raw's reading, the old servo (clean-clone CI of 6b22cce) against
 the halving one (single runs on that CI's netlists, /tmp/sar), seeds 1-8.
@@ -62,3 +66,16 @@ clean-clone CI of dda503f's parameters, the pump's lines replaced by the corner'
 | ff | 0.259 | 0.291 | 0.511 | 0.562 |
 
 CAL_ERR stayed 0 in all 108 runs.
+
+The clean-clone CI of 64bf972 (the fix above) took 105 minutes (15:44 to 17:29): the slicer's
+spec 86 (5181 s, 589 core-minutes: agreement 242, model 50, offset_raw 25), the faults 15 (880 s,
+pump_polarity's errors_tt the longest), the rest 4. Unchanged
+decks ran slower than in the CI of 6b22cce (memory 4.1 against 2.8 minutes a corner, completion
+7.4 against 5.6), so its time is no reading of the change alone.
+
+The same CI found drift_zero stopped at ff: 'timestep too small' at 54.8 ns, node ibias, with
+the deck's breakpoint cap (breakpoints 10 ps apart, the tran line's cap 50 ns, so that the
+100 us stop takes few steps) after slicer.inc's power-up from 0 V. The deck to 70 ns with the
+tran line's 20 ps cap ran through, as did the deck with VDD on from 0 s, as it was in the CI of
+6b22cce, where both drift decks ran. The drift decks start on VDD again (benches/drift.inc sets
+slicer.inc's vdd_t0): they run at ff without mismatch, where the operating point converged.
