@@ -239,5 +239,5 @@ test's figure and its status. A figure that misses is a listed miss in signoff/p
      - serious
      - the pump bench once a corner without mismatch (make pump-params), offset_raw's servo in halving steps over 100 ns, the longest single runs' rows first; the drift decks start on VDD (doc/notes/ci-time.md)
      - .ci/run on a clean clone
-     - 105 minutes (CI of 64bf972, drift_zero stopped there); model_error 0.414 / 0.386 / 0.562 mV at tt / ss / ff
-     - met; ci-time (60 minutes) pending
+     - 119 minutes, rc 0 (CI of bea9d8e; 105 in that of 64bf972, where drift_zero stopped); model_error 0.414 / 0.386 / 0.562 mV at tt / ss / ff
+     - under 7200 s by one minute on a slow machine; ci-time (60 minutes) pending

@@ -31,13 +31,10 @@ The blocks and their signals:
 ## 1. Results
 
 Figures from `signoff run signoff/papcal.toml`, run by `.ci/run` in a clean clone of commit
-2de7243 on 2026-12-25 (19:42 to 21:27, 105 minutes; verdict SIGNOFF FAIL, rc 2). Two of its
-items gave no figure: six of the model bench's 30 seeds at ss stopped at two measures of its
-block benches, and so did one agreement seed at ss (cal_sigma and model_error, errors); commit
-41f4f9d mends both measures (doc/notes/model-ss-seeds-stopped.md), and the six seeds then ran
-in single runs. The core (preamp and latch) is extracted from its drawn layout in every bench;
-the other blocks are schematics. tt = 1.2 V 27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C. The
-datasheet, doc/datasheet.md, has the same figures with the model's and the sequencer's.
+bea9d8e on 2026-12-26 (17:34 to 19:33, 119 minutes; verdict SIGNOFF OPEN, rc 0). The core (preamp and latch) is
+extracted from its drawn layout in every bench; the other blocks are schematics. tt = 1.2 V
+27 C, ss = 1.08 V -20 C, ff = 1.32 V 85 C. The datasheet, doc/datasheet.md, has the same figures
+with the model's and the sequencer's.
 
 The table below gives each row's figure at each corner. A figure that misses its limit is
 listed in `signoff/pending`.
@@ -46,26 +43,26 @@ listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | delay, CLK pin to DOUT, 10 mV, extracted core (ps) (ideal 30 ps CLK edge at the pin; DOUT loaded by 10 fF, without the sequencer's input; input changing 1 ns before the edge) | <= 800 | 348.5 | 465.4 | 306.7 | met |
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
-| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.24 (model bench) | 5.25; 1.82 | 5.19; 2.47 | met |
-| calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.235 | 0.183 (note a) | 0.297 | met |
-| model against the whole circuit, 6 seeds, worst (mV) (note c) | <= 0.6 | 0.379 | 0.363 | 0.511 | met |
-| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) (note c) | +-1 | -0.139 to 0.244 | 0.029 to 0.272 | -0.056 to 0.428 | met |
+| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.23 (model bench) | 5.24; 1.82 | 5.19; 2.46 | met |
+| calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.234 | 0.165 | 0.291 | met |
+| model against the whole circuit, 6 seeds, worst (mV) | <= 0.6 | 0.414 | 0.386 | 0.562 | met |
+| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) | +-1 | -0.139 to 0.244 | 0.029 to 0.272 | -0.056 to 0.428 | met |
 | wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.010 | 0.159 | 0.152 | met |
-| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.306 | 402.5; 0.107 | 402.5; 0.106 | met |
+| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.256 | 0.244 | 0.046 | met |
+| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.307 | 402.5; 0.110 | 402.5; 0.307 | met |
 | CAL_ERR after either wake | 0 | 0 | 0 | 0 | met |
-| lowest node over a wake and a refresh, 27 nodes (V) (note b) | >= -0.1 | -0.065 | -0.066 | -0.061 | met on the 27 nodes |
-| highest node less VDD, the same (V) (note b) | <= 0.1 | 0.103 | 0.121 | 0.086 | misses at every corner (pump nodes, R17) |
-| wells at the end of PRESET vs VREST (mV) | <= 5 | 53.2 | 91.5 | 20.8 | misses |
-| wells' common mode at READY vs VREST (mV) | <= 20 | 0.73 | 4.63 | 1.08 | met |
-| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.74; 7 | | | met |
-| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.125 / 0.040 | | | met |
+| lowest node over a wake and a refresh, 27 nodes (V) (note a) | >= -0.1 | -0.066 | -0.067 | -0.062 | met on the 27 nodes |
+| highest node less VDD, the same (V) (note a) | <= 0.1 | 0.103 | 0.119 | 0.081 | misses at every corner (pump nodes, R17) |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | 57.2 | 93.3 | 24.4 | misses |
+| wells' common mode at READY vs VREST (mV) | <= 20 | 0.72 | 2.84 | 1.13 | met |
+| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.59; 7 | | | met |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.088 / 0.047 | | | met |
 | bit errors, PRBS7 at 1 Gb/s, +-10 mV, +15 mV bench offset, 127 samples | 0 | 0 | 0 | 0 | met |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
-| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.225 / 0.189 | 0.198 / 0.168 | 0.167 / 0.109 | met |
+| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.303 / 0.267 | 0.215 / 0.171 | 0.691 / 0.275 | met |
 | drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.534; 6.12 | met |
 | drift, no bench offset (mV) | <= 1 | | | 0.038 | met |
-| drift on the model, 4 mV inside its range (mV) | <= 1 | | | 0.369 | met |
+| drift on the model, 4 mV inside its range (mV) | <= 1 | | | 0.366 | met |
 | hold leakage into a well, VDD-0.425 V to VDD, core on the wells (pA) | <= 200 | | | 735 (at VDD) | misses |
 | either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV); switches on (ns) | <= 0.02; 0 | 0.054; 0 | 0.055; 0 | 0.079; 0 | misses |
 | VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
@@ -79,22 +76,14 @@ listed in `signoff/pending`.
 | sequencer bench failures (RTL and gates, reset test) | 0 | 0 | | | met |
 | sequencer through the OpenROAD flow: violations; setup, hold slack (ns); routed bench failures | 0; >= 0; 0 | 0; 0.064, 0.120; 0 | | | met |
 
-Note a: the model bench at ss in that CI gave 24 of 30 seeds (six stopped at two measures of its
-block benches); the figure is the sigma of all 30 from `signoff sim` of the model bench at ss
-on commit 41f4f9d (build/lead/model_ss30, 2026-12-25), whose seed 3 stopped in the hold bench
-and ran again in a single run of scripts/model.tcl with the hold bench's rshunt
-(doc/notes/model-ss-seeds-stopped.md).
-
-Note b: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
+Note a: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
 which go further past the rails for under a nanosecond when CAL rises; the highest-node row is
 missed at every corner.
 
-Note c: single `signoff sim signoff/papcal.toml agree` runs at tt, ss and ff on the working tree
-of commit 6b22cce with the power-up start of doc/notes/bench-operating-point.md (build/lead/agree_tt,
-agree_ss, agree_ff, 2026-12-26); every seed gave a value, CAL_ERR 0 in all 18. The same change starts
-every whole-circuit deck from 0 V (benches/slicer.inc); the other whole-circuit rows are from the
-CI of 2de7243, before it. The wake at tt after it (build/lead/wake_tt): READY 402.5 ns, offset
-left 0.256 mV, PRESET 57.2 mV, highest node 0.103 V over VDD.
+The model's calibrated offset rests anywhere in its dither of about +-0.3 mV, so a change of
+its parameters moves each seed's figure that much: with the pump's parameters taken from each
+seed's own pump bench (the CI of dda503f, stopped at its 7200 s after its agreement runs had
+ended) the model's worst against the circuit was 0.379 / 0.363 / 0.511 mV (doc/notes/ci-time.md).
 
 The drawn core alone (`signoff run signoff/papcal_core.toml`, same CI run): SIGNOFF PASS: DRC clean, LVS matched, the row clkl_to_out met, the layout fault caught, 811.8 um2 (bounding box).
 
@@ -117,40 +106,48 @@ kit's 1e-4 by about 0.5 mV of offset (`signoff/pending`, reltol-band).
 ## 2. Bench times
 
 The table below gives each bench's simulated time and its minutes at one corner: alone, from
-single `signoff sim` runs in the working tree on 2026-12-25 (one thread a run, up to eight runs
-on the eight cores), and in CI, from the clean-clone run of 2de7243 named above (up to eight
-at once).
-Whole-circuit decks run at about 11 minutes a simulated microsecond with the step capped at
-20 ps (doc/notes/bench-sim-time.md).
+single `signoff sim` runs in the working tree on 2026-12-25 and 2026-12-26 (one thread a run,
+up to eight runs on the eight cores), and in CI, from the clean-clone run of 64bf972 on
+2026-12-26 (up to eight at once; the same decks as bea9d8e but drift and drift_zero, whose
+column is from bea9d8e's). The same unchanged decks ran up to 45 % slower in that CI than in
+the CI of 6b22cce the same morning: the machine's load moves every figure of the last column.
+Whole-circuit decks run at about 11 minutes a simulated microsecond alone with the step capped
+at 20 ps (doc/notes/bench-sim-time.md).
 
 | bench | what it runs | simulated | corners | minutes a corner, alone | in CI |
 |---|---|---|---|---|---|
-| wake | wake, a servo window, one refresh, the final window | 0.97 us | tt ss ff | 11.2 / 10.1 / 11.6 | 13.1 / 11.2 / 13.4 |
-| wake_neg | wake, one servo window | 0.63 us | tt ss ff | 7.0 / 5.8 / not run | 7.6 / 6.7 / 7.8 |
-| errors | wake, 127 samples of 1 Gb/s PRBS7 | 0.69 us | tt ss ff | 7.4 / 6.4 / 8.1 | 8.7 / 7.5 / 9.0 |
-| agree | the whole analog slicer's servo, block benches, wake to READY, the servo again, the model; 6 seeds | 0.23 + 0.16 + 0.42 + 0.23 us | tt ss ff | about 12 a seed (three runs at once with others) | 12-13 / 12-13 / 15-16 a seed |
-| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 7.1 / 6.1 / 7.2 | 7.1 / 6.1 / 7.2 |
-| pins | wake, two refreshes with pin signal, three servo windows | 1.32 us | tt | 14.0; 17.2 with the dither | 15.1 |
-| refresh | wake and six refreshes | 1.24 us | tt | 14.6 | 15.2 |
-| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 15.7, 15.7 | 11.6, 10.5 |
-| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.0, 4.0 | 4.5, 4.5 |
-| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | about 6 | 5.9 |
-| blk_leak | core, bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 10.1 | 11.2 |
-| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | ss 4.6 | 4.9 / 5.0 / 4.8 |
-| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | | 2.6 / 2.6 / 2.7 |
-| range | core and SR latch, three servo windows | 1.0 us | ss ff | ff 4.4 | 4.3 / 4.7 |
-| offset_raw | core and SR latch, one servo window in 4/1/0.3/0.1 mV steps, 30 seeds | 0.23 us | ss ff | about 0.75 a seed (eight runs at once) | 0.7-0.9 a seed |
-| model | offset_raw's servo, block benches (operating points, 160 ns of the pump, .noise), the model's wake; 30 seeds | 0.23 + 0.16 us | tt ss ff | about 2 a seed | 2.25 / 2.19 / 2.37 a seed |
-| model_drift | the same block benches, the model's 100 us hold | 0.16 us | ff | 2.5 | 2.4 |
+| wake | wake, a servo window, one refresh, the final window | 0.97 us | tt ss ff | 11.2 / 10.1 / 11.6 | 15.4 / 13.8 / 17.2 |
+| wake_neg | wake, one servo window | 0.63 us | tt ss ff | 7.0 / 5.8 / not run | 11.9 / 10.6 / 12.4 |
+| errors | wake, 127 samples of 1 Gb/s PRBS7 | 0.69 us | tt ss ff | 7.4 / 6.4 / 8.1 | 10.9 / 10.2 / 12.8 |
+| agree | the whole analog slicer's servo, block benches, wake to READY, the servo again, the model; 6 seeds | 0.23 + 0.42 + 0.23 us | tt ss ff | about 15 a seed at ff (six runs at once with two others) | 14.1-14.6 / 11.3-13.1 / 13.3-14.8 a seed |
+| calerr | wake, 200 ns of stopped clock, extension | 0.77 us | tt ss ff | 7.1 / 6.1 / 7.2 | 10.2 / 8.6 / 10.1 |
+| pins | wake, two refreshes with pin signal, three servo windows | 1.32 us | tt | 14.0; 17.2 with the dither | 21.3 |
+| refresh | wake and six refreshes | 1.24 us | tt | 14.6 | 22.4 |
+| drift, drift_zero | wake, 100 us of stopped clock, two servo windows | 101 us | ff | 15.7, 15.7 (drift_zero 19.6 beside the CI of bea9d8e) | 18.0, 20.6 |
+| pd, pd_run | wake, power-down | 0.50 us | tt 85 C | 4.0, 4.0 | 5.8, 6.1 |
+| power | the sequencer on the kit's cells from READY, PRBS7 | 82.5 ns | tt | about 6 | 7.6 |
+| blk_leak | core, bias, wellhold and pump, seven hold points, each its own run | 7 x 0.2 us | ff | 10.1 | 16.1 |
+| completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | ss 4.6 | 7.4 / 7.6 / 7.4 |
+| memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | | 4.1 / 3.9 / 4.2 |
+| range | core and SR latch, three servo windows | 1.0 us | ss ff | ff 4.4 | 5.3 / 5.6 |
+| offset_raw | core and SR latch, one servo window in halving steps, 30 seeds | 0.10 us | ss ff | 0.35 a seed (eight runs at once) | 0.3-0.5 a seed |
+| model | offset_raw's servo, block benches (operating points, .noise), the model's wake; 30 seeds | 0.10 us | tt ss ff | about 0.6 a seed (two runs beside six agree runs) | 0.5-0.8 a seed |
+| pump (make pump-params) | bias, wellhold and pump, 160 ns, no mismatch | 0.16 us | tt ss ff, before sign-off | 4.5-4.8 (three at once, beside other runs) | |
+| model_drift | block benches with the pump's, the model's 100 us hold | 0.16 us | ff | 2.5 | 2.7 |
 | flow | ORFS on the sequencer, OpenSTA at two corners, the routed bench twice | | no corners | about 1.2 on 2 cores | 1.7 on 2 cores |
 | blk_hold, blk_bias, delay, stability, noise, seq_bench | block benches | | | | under 1 each |
 
-CI: 105 minutes on 8 cores for the whole of `.ci/run` (19:42 to 21:27, the CI run named above),
-against the 60 the model issue asked (`signoff/pending`, ci-time): the slicer's spec 93 minutes
-(5570 s), its planted faults 8 minutes, the rest 4. Of the spec's core-minutes, the model bench
-took 205 (90 runs), the agreement bench 231 (18 runs), the other benches about 300. signoff
-started the benches in the order of the locked rows (delay, range, offset_raw, model, agree,
-then the rest), not in signoff/papcal.toml's order.
+CI: 119 minutes on 8 cores for the whole of `.ci/run` in the clean-clone run of bea9d8e named
+above, against the 60 the model issue asked (`signoff/pending`, ci-time): the slicer's spec 98
+minutes (5890 s), its planted faults 16 (947 s), the rest 5. Its spec took 768 core-minutes:
+the agreement bench 310 (18 runs), the model bench 58 (90 runs), offset_raw 30 (60 runs), the
+whole-circuit and block benches the rest. The clean-clone run of 64bf972, three hours before on
+the same decks but the drift pair's, took 105 minutes and its spec 589 core-minutes: in bea9d8e's
+run every bench ran about 30 % slower, pins and refresh 26.4 and 27.2 minutes, over the 20 a
+corner. signoff starts the runs in the order of the rows that use them, the locked file's first
+(delay, range, offset_raw, model, agree, wake, drift, power, pd, noise, errors, stability,
+seq_bench, flow), then signoff/papcal.toml's, whose longest single runs lead; all eight cores
+ran until the last three minutes of the spec (doc/notes/ci-time.md).
 
 ## 3. Set-up
 
@@ -188,7 +185,7 @@ Other targets:
   it, the reports under build/flow/reports/; all stay in build/. `make flow-png` draws
   doc/papcal_seq_routed.png from the last routed GDS.
 - `make plots CSV=.. WAKE=.. RUN=..`: doc/corners.png and doc/wake.png from a sign-off run's
-  values.csv and one agree run's folder (the committed ones: the clean-clone CI of 2de7243, agree
+  values.csv and one agree run's folder (the committed ones: the clean-clone CI of bea9d8e, agree
   at tt, seed 3).
 - `make seq-test`, `make seq-netlist`, `make seq-sta`: the sequencer.
 

@@ -14,8 +14,8 @@ Calibration for Reducing Mismatches in Transistor Pairs", section 4.1, with the 
 as the comparator). The wells then hold, and the lane re-runs a short refresh at least every
 100 us.
 
-Features (figures from the clean-clone CI run of 2de7243, section 4):
-- input offset after calibration: sigma 0.235 / 0.183 / 0.297 mV at tt / ss / ff (model, 30 seeds
+Features (figures from the clean-clone CI run of bea9d8e, section 4):
+- input offset after calibration: sigma 0.234 / 0.165 / 0.291 mV at tt / ss / ff (model, 30 seeds
   a corner);
 - correction range 28.7 mV at ss, 38.4 mV at ff (at least 15 mV);
 - PD low to READY 402.5 ns at every corner (at most 500 ns);
@@ -68,8 +68,8 @@ passives) are in doc/notes/crossings.md, outside this table.
 
 ## 4. Results
 
-The table below gives every row at every corner, from the clean-clone CI run of 2de7243 on
-2026-12-25 (`signoff run signoff/papcal.toml`; README section 1 names it). Transistor rows run on
+The table below gives every row at every corner, from the clean-clone CI run of bea9d8e on
+2026-12-26 (`signoff run signoff/papcal.toml`; README section 1 names it). Transistor rows run on
 the extracted core with the other blocks as schematics; the model's rows run the real-number
 model on parameters from block benches at the same corner, at the same seed but for the pump's,
 which come from the corner without mismatch; the sequencer's rows run its
@@ -79,26 +79,26 @@ RTL, its gates and its routed netlist. A figure that misses stands in section 10
 |---|---|---|---|---|---|
 | delay, CLK pin to DOUT, 10 mV, extracted core (ps) (ideal 30 ps CLK edge at the pin; DOUT loaded by 10 fF, without the sequencer's input; input changing 1 ns before the edge) | <= 800 | 348.5 | 465.4 | 306.7 | met |
 | range, smaller direction (mV) | >= 15 | | 28.7 | 38.4 | met |
-| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.24 (model bench) | 5.25; 1.82 | 5.19; 2.47 | met |
-| calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.235 | 0.183 (note a) | 0.297 | met |
-| model against the whole circuit, 6 seeds, worst (mV) (note c) | <= 0.6 | 0.379 | 0.363 | 0.511 | met |
-| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) (note c) | +-1 | -0.139 to 0.244 | 0.029 to 0.272 | -0.056 to 0.428 | met |
+| uncalibrated offset sigma, 30 seeds (mV); range / 3 sigma | goal >= 1 | 5.23 (model bench) | 5.24; 1.82 | 5.19; 2.46 | met |
+| calibrated offset sigma, model, 30 seeds (mV) | <= 2 (1 stretch) | 0.234 | 0.165 | 0.291 | met |
+| model against the whole circuit, 6 seeds, worst (mV) | <= 0.6 | 0.414 | 0.386 | 0.562 | met |
+| calibrated offset, whole circuit, kit mismatch, 6 seeds (mV) | +-1 | -0.139 to 0.244 | 0.029 to 0.272 | -0.056 to 0.428 | met |
 | wake, PD low to READY within 1 mV of final, +15 mV bench offset (ns) | <= 500 | 402.5 | 402.5 | 402.5 | met |
-| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.010 | 0.159 | 0.152 | met |
-| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.306 | 402.5; 0.107 | 402.5; 0.106 | met |
+| offset left after +15 mV in the short, after one refresh (mV) | <= 1 | 0.256 | 0.244 | 0.046 | met |
+| READY after the wake, -15 mV bench offset (ns); offset left (mV) | <= 500; +-1 | 402.5; 0.307 | 402.5; 0.110 | 402.5; 0.307 | met |
 | CAL_ERR after either wake | 0 | 0 | 0 | 0 | met |
-| lowest node over a wake and a refresh, 27 nodes (V) (note b) | >= -0.1 | -0.065 | -0.066 | -0.061 | met on the 27 nodes |
-| highest node less VDD, the same (V) (note b) | <= 0.1 | 0.103 | 0.121 | 0.086 | misses at every corner (pump nodes, R17) |
-| wells at the end of PRESET vs VREST (mV) | <= 5 | 53.2 | 91.5 | 20.8 | misses |
-| wells' common mode at READY vs VREST (mV) | <= 20 | 0.73 | 4.63 | 1.08 | met |
-| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.74; 7 | | | met |
-| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.125 / 0.040 | | | met |
+| lowest node over a wake and a refresh, 27 nodes (V) (note a) | >= -0.1 | -0.066 | -0.067 | -0.062 | met on the 27 nodes |
+| highest node less VDD, the same (V) (note a) | <= 0.1 | 0.103 | 0.119 | 0.081 | misses at every corner (pump nodes, R17) |
+| wells at the end of PRESET vs VREST (mV) | <= 5 | 57.2 | 93.3 | 24.4 | misses |
+| wells' common mode at READY vs VREST (mV) | <= 20 | 0.72 | 2.84 | 1.13 | met |
+| largest common mode over a wake and six refreshes (mV); READYs | <= 20; 7 | 0.59; 7 | | | met |
+| offset moved by a refresh with +-50 mV PRBS7 / static 10 mV on the pins (mV) | <= 0.2 | 0.088 / 0.047 | | | met |
 | bit errors, PRBS7 at 1 Gb/s, +-10 mV, +15 mV bench offset, 127 samples | 0 | 0 | 0 | 0 | met |
 | CAL_ERR, +100 mV bench offset (beyond the range) | 1 | 1 | 1 | 1 | met |
-| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.225 / 0.189 | 0.198 / 0.168 | 0.167 / 0.109 | met |
+| well moved while CLK stops high / low for 100 ns mid-CAL (mV) | <= 1 | 0.303 / 0.267 | 0.215 / 0.171 | 0.691 / 0.275 | met |
 | drift over 100 us, clock stopped, 34 mV bench offset (mV); low well from VLO (mV) | <= 1; <= 10 | | | 0.534; 6.12 | met |
 | drift, no bench offset (mV) | <= 1 | | | 0.038 | met |
-| drift on the model, 4 mV inside its range (mV) | <= 1 | | | 0.369 | met |
+| drift on the model, 4 mV inside its range (mV) | <= 1 | | | 0.366 | met |
 | hold leakage into a well, VDD-0.425 V to VDD, core on the wells (pA) | <= 200 | | | 735 (at VDD) | misses |
 | either well moved by 10 cycles of SP = SN at 0.45-0.60 V (mV); switches on (ns) | <= 0.02; 0 | 0.054; 0 | 0.055; 0 | 0.079; 0 | misses |
 | VDD - VLO with 35 uA down packets, average / peak (V) | 0.375-0.425 | 0.383 / 0.380 | 0.383 / 0.380 | 0.370 / 0.366 | ff misses |
@@ -112,22 +112,14 @@ RTL, its gates and its routed netlist. A figure that misses stands in section 10
 | sequencer bench failures (RTL and gates, reset test) | 0 | 0 | | | met |
 | sequencer through the OpenROAD flow: violations; setup, hold slack (ns); routed bench failures | 0; >= 0; 0 | 0; 0.064, 0.120; 0 | | | met |
 
-Note a: the model bench at ss in that CI gave 24 of 30 seeds (six stopped at two measures of its
-block benches); the figure is the sigma of all 30 from `signoff sim` of the model bench at ss
-on commit 41f4f9d (build/lead/model_ss30, 2026-12-25), whose seed 3 stopped in the hold bench
-and ran again in a single run of scripts/model.tcl with the hold bench's rshunt
-(doc/notes/model-ss-seeds-stopped.md).
-
-Note b: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
+Note a: the 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb),
 which go further past the rails for under a nanosecond when CAL rises; the highest-node row is
 missed at every corner.
 
-Note c: single `signoff sim signoff/papcal.toml agree` runs at tt, ss and ff on the working tree
-of commit 6b22cce with the power-up start of doc/notes/bench-operating-point.md (build/lead/agree_tt,
-agree_ss, agree_ff, 2026-12-26); every seed gave a value, CAL_ERR 0 in all 18. The same change starts
-every whole-circuit deck from 0 V (benches/slicer.inc); the other whole-circuit rows are from the
-CI of 2de7243, before it. The wake at tt after it (build/lead/wake_tt): READY 402.5 ns, offset
-left 0.256 mV, PRESET 57.2 mV, highest node 0.103 V over VDD.
+The model's calibrated offset rests anywhere in its dither of about +-0.3 mV, so a change of
+its parameters moves each seed's figure that much: with the pump's parameters taken from each
+seed's own pump bench (the CI of dda503f, stopped at its 7200 s after its agreement runs had
+ended) the model's worst against the circuit was 0.379 / 0.363 / 0.511 mV (doc/notes/ci-time.md).
 
 The plot below gives the delay and the calibrated offset over the corners, from the same run.
 
@@ -152,7 +144,7 @@ low for its 64 fine cycles (128 ns) and the request's synchroniser. The wells ho
 the drift row.
 
 The plot below shows a wake on the transistors at tt, seed 3 of the agreement bench in the
-clean-clone CI of 2de7243 (raw offset -6.84 mV): the wells, READY, and the input offset as the
+clean-clone CI of bea9d8e (raw offset -6.85 mV): the wells, READY, and the input offset as the
 model reads the wells
 (os_raw + S (W1 - W2)), with the servo's reading after READY.
 
@@ -161,7 +153,7 @@ model reads the wells
 ## 6. Power modes
 
 The table below gives the supply current in each mode at tt, from the clean-clone CI run of
-2de7243.
+bea9d8e.
 
 | mode | condition | figure | limit |
 |---|---|---|---|
@@ -243,9 +235,9 @@ The table below gives the model against the transistors.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| calibrated offset sigma, model, 30 seeds (mV) | 0.235 | 0.183 (note a) | 0.297 | 2 (1 stretch) |
-| model against the whole circuit, same die, worst of 6 seeds (mV) (section 4, note c) | 0.379 | 0.363 | 0.511 | 0.6 |
-| drift over 100 us, clock stopped, 4 mV inside the range (mV) | | | 0.369 (transistors: 0.534 at 34 mV) | 1 |
+| calibrated offset sigma, model, 30 seeds (mV) | 0.234 | 0.165 | 0.291 | 2 (1 stretch) |
+| model against the whole circuit, same die, worst of 6 seeds (mV) (section 4) | 0.414 | 0.386 | 0.562 | 0.6 |
+| drift over 100 us, clock stopped, 4 mV inside the range (mV) | | | 0.366 (transistors: 0.534 at 34 mV) | 1 |
 
 The agreement bench reads the raw offset and the calibrated offset on the whole analog slicer's
 own devices. The kit draws mismatch device by device in netlist order, so a seed is one die only
@@ -283,7 +275,7 @@ common-centroid. It passes the kit's DRC and LVS (signoff/papcal_core.toml). The
 
 | part | area |
 |---|---|
-| core, bounding box (signoff/papcal_core.toml, CI of 2de7243) | 811.8 um2 |
+| core, bounding box (signoff/papcal_core.toml, CI of bea9d8e) | 811.8 um2 |
 | sequencer, routed block (bench flow, CI of 2de7243) | 2571 um2 of cells (146), 100 um core |
 | hold capacitors (schematic) | 2 x 3003 um2 |
 
@@ -297,7 +289,7 @@ items with their full reasons and figures.
 
 | item | figure | limit | reason |
 |---|---|---|---|
-| wells at the end of PRESET (preset_w1, preset_w2) | 53 / 91 / 21 mV at tt / ss / ff | 5 mV | 16 ns of PRESET into 4.8 pF through 2.4 kohm of join switches; six attempts recorded |
+| wells at the end of PRESET (preset_w1, preset_w2) | 57 / 93 / 24 mV at tt / ss / ff | 5 mV | 16 ns of PRESET into 4.8 pF through 2.4 kohm of join switches; six attempts recorded |
 | highest node over a wake (wake_node_high) | 0.10 / 0.12 V over VDD at tt / ss on the 27 nodes | 0.1 V | the pump's switched nodes (R17); three attempts recorded; the pump rebuild. The 27 nodes leave out the pump's comparator tails (ta, tb) and its wake latch (pndb), which go further past the rails for under a nanosecond when CAL rises; the highest-node row is missed at every corner. |
 | hold leakage (hold_leak) | 734 pA at ff | 200 pA | the loads' forward-biased source junctions at VDD - 0.425 V, the pump's up source and the join switch at VDD (R18) |
 | completion | 0.05-0.08 mV | 0.02 mV | leakage on pump nodes that float in CAL (R17); the pump rebuild |
@@ -305,4 +297,4 @@ items with their full reasons and figures.
 | crossed corners | vlo_pump off its band at three | | VLO follows a ladder of rppd units (doc/notes/crossings.md) |
 | latch input pair, latch power | 6u/0.13u drawn; 114 uW | 8u/0.2u; 100 uW (plan) | not redrawn yet |
 | simulation speed, reltol | about 11 minutes a simulated us; the wake's end state at ff moves with reltol | 5 minutes; the loop's fine step | the whole-circuit decks' one loosening (reltol 1e-3) |
-| CI time | 105 minutes | 60 minutes | the model's 90 runs and the agreement's 18 whole-circuit wakes |
+| CI time | 119 minutes | 60 minutes | the agreement's 18 whole-circuit wakes and servos, the other whole-circuit benches (doc/notes/ci-time.md) |

@@ -79,3 +79,12 @@ the deck's breakpoint cap (breakpoints 10 ps apart, the tran line's cap 50 ns, s
 tran line's 20 ps cap ran through, as did the deck with VDD on from 0 s, as it was in the CI of
 6b22cce, where both drift decks ran. The drift decks start on VDD again (benches/drift.inc sets
 slicer.inc's vdd_t0): they run at ff without mismatch, where the operating point converged.
+
+The clean-clone CI of bea9d8e (the drift decks on VDD, the rows reordered) took 119 minutes
+(17:34 to 19:33, rc 0, SIGNOFF OPEN): the spec 98 (5890 s), the faults 16 (947 s), the rest 5.
+Every figure equals 64bf972's but the drift pair's (drift 0.5345 mV, low well 6.12 mV, drift_zero
+0.0378 mV, as in the CI of 2de7243). Its spec took 768 core-minutes against 64bf972's 589 for the
+same runs: the machine ran every bench about 30 % slower. All eight cores ran until the spec's
+last three minutes, so the time is the work: under 7200 s by a minute on that machine. Left for
+the next round: the agreement's 310 core-minutes (its two 228 ns servos on the whole analog
+slicer, the offset still moving for 100 ns after the power-up) and the whole-circuit benches.
