@@ -130,7 +130,7 @@ at 20 ps (doc/notes/bench-sim-time.md).
 | completion | bias, wellhold and pump, 120 cycles | 0.34 us | tt ss ff | ss 4.6 | 7.4 / 7.6 / 7.4 |
 | memory | core and SR latch, decisions at +-1 mV | 0.64 us | tt ss ff | | 4.1 / 3.9 / 4.2 |
 | range | core and SR latch, three servo windows | 1.0 us | ss ff | ff 4.4 | 5.3 / 5.6 |
-| offset_raw | core and SR latch, one servo window in halving steps, 30 seeds | 0.10 us | ss ff | 0.35 a seed (eight runs at once) | 0.3-0.5 a seed |
+| offset_raw | core and SR latch, one servo window in halving steps, 30 seeds | 0.10 us | ss ff | 0.35 a seed (ngspice alone on the decks of a CI run, eight at once; doc/notes/ci-time.md) | 0.3-0.5 a seed |
 | model | offset_raw's servo, block benches (operating points, .noise), the model's wake; 30 seeds | 0.10 us | tt ss ff | about 0.6 a seed (two runs beside six agree runs) | 0.5-0.8 a seed |
 | pump (make pump-params) | bias, wellhold and pump, 160 ns, no mismatch | 0.16 us | tt ss ff, before sign-off | 4.5-4.8 (three at once, beside other runs) | |
 | model_drift | block benches with the pump's, the model's 100 us hold | 0.16 us | ff | 2.5 | 2.7 |
